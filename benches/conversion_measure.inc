@@ -14,7 +14,8 @@ run
 let logic_mid = 0.85
 let last = length(time) - 1
 let t_hold = time[last] + 50e-9
-stop at $&t_hold
+delete all
+stop when time > $&t_hold
 resume
 
 * result word at the end of the run
@@ -49,7 +50,7 @@ meas tran zero_refp find v(sel_refp) at=$&zero_t2_mid
 
 let zero_t2 = floor(zero_t2_s / tclk + 0.5)
 let zero_t3 = floor(zero_t3_s / tclk + 1)
-let zero_sign = 1 - 2 * (zero_refp > logic_mid)
+let zero_sign = 1 - 2 * (zero_refp gt logic_mid)
 let zero_counts = zero_sign * (16 * zero_t2 - zero_t3 + 1) / 16
 let offset_before_mv = zero_counts * 1000 * 0.4 / 256
 let offset_after_mv = error_counts * 1000 * 0.4 / 256

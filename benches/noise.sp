@@ -42,7 +42,7 @@ save all
 * r_slow from a 10 mV step at the operating point
 alter vdrive dc = 0.91
 op
-let r_slow_ohm = 0.01 / abs(i(vdrive)) - 1000
+let r_slow_ohm = (v(drive) - v(sum)) / abs(i(vdrive))
 print r_slow_ohm
 alter vdrive dc = 0.9
 
@@ -50,21 +50,35 @@ alter vdrive dc = 0.9
 ac lin 1 100 100
 let rc_slow_s = 1 / (2 * pi * 100 * abs(v(int) / v(drive)))
 print rc_slow_s
+set rc_value = $&rc_slow_s
 
 op
 let int_offset_mv = (v(int) - v(vcm)) * 1000
 print int_offset_mv
-if abs(int_offset_mv) > 5
+if abs(int_offset_mv) gt 5
   echo "Error: the integrator output sits more than 5 mV from vcm at the operating point"
 end
 
-* input-referred densities, written beside the log for the post script
-noise v(int) vdrive dec 20 1 10meg
+* preamp gain at 1 kHz
+ac lin 1 1k 1k
+let preamp_gain = abs((v(xpreamp.pre_p) - v(xpreamp.pre_n)) / v(preamp_in))
+print preamp_gain
+set gain_value = $&preamp_gain
+
+* densities for the post script, written beside the log
+* The core is observed at the preamp output that INT drives, because the preamp's
+* bandwidth limits the op-amp noise that reaches a decision. It is referred to DRIVE
+* through the preamp gain and the ideal integrator, 1/(2 pi f RC), since the real
+* integrator's gain collapses above the op-amp's bandwidth. The preamp's own noise
+* is then counted twice, here and in its own term, which overstates the sum.
+noise v(xcmp.pre_p, xcmp.pre_n) vdrive dec 20 1 100meg
+setplot previous
+let core_density = onoise_spectrum * 2 * pi * frequency * $rc_value / $gain_value
+wrdata noise_core.dat core_density
 noise v(xpreamp.pre_p, xpreamp.pre_n) vpreamp dec 20 1 1g
-setplot noise1
-wrdata noise_core.dat inoise_spectrum
-setplot noise3
-wrdata noise_preamp.dat inoise_spectrum
+setplot previous
+let preamp_density = onoise_spectrum / $gain_value
+wrdata noise_preamp.dat preamp_density
 .endc
 
 .end
