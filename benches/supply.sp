@@ -9,9 +9,6 @@ analog supply current while converting +0.35 V in the fast range
 .meas tran vdda_avg avg i(vdda_source) from={t_start + 8*tclk} to={t_start + supply_clocks*tclk}
 .meas tran idd_ua param='-vdda_avg*1e6'
 
-.control
-save vdda_source#branch
-run
-.endc
+.save i(vdda_source)
 
 .end

@@ -67,3 +67,23 @@ The plan was reviewed before design work by reading the requirements and the pla
      - style
      - Rewritten.
      - None needed.
+   * - 12
+     - Op-amp offset moves SUM to VCM + Vos, so T2 sees 0.4 V + Vos for one polarity and 0.4 V - Vos for the other. Zero subtraction removes the offset but not this gain difference. At +0.35 V a 2 mV offset costs about 1.1 fast counts, and in the slow range it bends the transfer by about 20 counts at zero. The mismatch row converts only +0.02 V, where the term is tiny.
+     - serious
+     - Still open. The op-amp offset read -0.85 to +2.05 mV over ten mismatch samples of opamp_ac (sigma 0.91 mV). A project row, fast_error_mismatch_p350, converts +0.35 V on the same five samples. Auto-zeroing the op-amp, or a separate offset measurement, is left for the model work, which must also carry mismatch offsets into its slow-range INL.
+     - fast_error_mismatch_p350 in signoff/taper_slope.toml. The model's INL with op-amp offsets is not built yet (signoff/pending, ``model``).
+   * - 13
+     - The slow T2 limit of 4608 counts left 512 counts for all offsets. A 3 mV op-amp offset with VIN = VCM - 25 mV needs 4622 counts, so a legal input reported OVER.
+     - serious
+     - The slow T2 limit is 4800 counts, which leaves 704 counts (4.3 mV at the input) above full scale. At the smallest RC (ff, 70 C, 113 uV a count) 4800 counts keep the integrator within 0.54 V of VCM, inside the op-amp's 0.35 to 1.45 V, so an input that clips during T1 still reaches the limit.
+     - The controller's limit. The model's test of both full-scale ends with the worst offsets is not built yet (signoff/pending, ``model``).
+   * - 14
+     - No planned bench loads the extracted core, so a layout that adds capacitance at SUM or couples INT to SUM would pass every locked row on the schematic.
+     - serious
+     - The layout, when drawn, is listed under the integrator's ``layout`` key so that conv_*, opamp_ac, noise and the model's block runs simulate the netlist extracted in the same run, and fail when it is missing.
+     - Not built yet (signoff/pending, ``layout``).
+   * - 15
+     - A 16-clock reset can leave charge after an over-range, and START may follow DONE at once. With a reset switch of 7 kOhm, 0.6 V on C_INT decays only 6.3 time constants and leaves about 21 slow counts in the next zero conversion.
+     - serious
+     - The controller holds RESET closed while idle, and the reset T-switch is sized for at most 1.1 kOhm end to end at ss_cold.
+     - reset_residue in signoff/taper_slope.toml: the reset_settling bench closes the reset on 0.6 V and reads 0.095 uV left after 16 clocks at ss_cold (0.02 uV at tt, 0.001 uV at ff_hot).

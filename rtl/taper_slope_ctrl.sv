@@ -22,7 +22,10 @@ module taper_slope_ctrl (
   localparam int T1_FAST_CLOCKS = 256;
   localparam int T1_SLOW_CLOCKS = 65536;
   localparam int T2_FAST_LIMIT = 288;
-  localparam int T2_SLOW_LIMIT = 4608;
+  // the slow limit leaves 704 counts (4.3 mV at the input) above full scale for op-amp
+  // and comparator offsets, and 4800 counts still keep the integrator inside 0.35 to
+  // 1.45 V at the smallest RC (ff, 70 C), so a clipped integrator still reaches it.
+  localparam int T2_SLOW_LIMIT = 4800;
   localparam int T3_LIMIT = 48;
 
   localparam logic signed [21:0] CODE_MAX = 22'sd524287;
