@@ -15,12 +15,12 @@ build/taper_slope_ctrl.vvp: $(RTL)
 
 # one fast-range conversion of +0.35 V at typical
 typ: build
-	$(SIGNOFF) sim $(CONFIG) conv_p350 --corner tt --out build/typ
+	$(SIGNOFF) sim $(CONFIG) conv_p350 --corner tt --samples 0 --out build/typ
 
 # three inputs at every corner, then the seeded mismatch samples at typical
 corners: build
 	$(SIGNOFF) sim $(CONFIG) conv_m300 conv_p020 conv_p350 --corner tt,ss_cold,ff_hot --samples 0 --out build/corners
-	$(SIGNOFF) sim $(CONFIG) conv_p020 --corner tt --samples 5 --out build/mismatch
+	$(SIGNOFF) sim $(CONFIG) conv_p020 conv_p350 --corner tt --samples 5 --out build/mismatch
 
 test:
 	$(PYTHON) -m pytest -q tests

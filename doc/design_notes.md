@@ -41,3 +41,11 @@ The switch edges seen by the analog blocks lagged the clock by about 1 ns more t
 ## Comparison signs in ngspice control scripts
 
 Inside a `let`, ngspice reads `>` as output redirection, so the first conversion runs failed to parse their result word. The scripts use `gt` and `lt`.
+
+## Open: a constant half count in every fast conversion
+
+T3 reads 25 to 38 clocks in the conversion benches, against at most about 26 expected from an overshoot of up to one and a half counts. Each conversion's magnitude is therefore short by about half a count. The constant cancels when the zero and signal conversions share a polarity (-0.3 V read -0.5 count at tt) and doubles when they do not (+0.02 V read -0.99 and +0.35 V read -0.875 at tt). The rows hold, but the cause is not yet isolated between R_SLOW's distributed capacitance and the charge that the large range switches inject into the floating outer end of the resistor. The model must carry it.
+
+## Simulator tolerance of the conversion benches
+
+The comparator alone decides on integration error within about ±100 uV of its threshold at ngspice's default tolerances, which is at most 1.3 T3 clocks at tt. A conversion of +0.35 V at tt gave the same code at reltol = 1e-3 and 1e-4 (error -0.875 count, T3 of 35 clocks), in 6.3 and 12.5 minutes, so the conversion benches keep the default.
