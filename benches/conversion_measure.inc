@@ -43,7 +43,12 @@ let reference = v(sel_refp) + v(sel_refn)
 meas tran zero_t2_s trig reference val=0.85 rise=1 targ reference val=0.85 fall=1
 meas tran zero_t3_s trig reference val=0.85 rise=2 targ reference val=0.85 fall=2
 meas tran signal_t2_s trig reference val=0.85 rise=3 targ reference val=0.85 fall=3
-meas tran signal_t3_s trig reference val=0.85 rise=4 targ reference val=0.85 fall=4
+
+* a T2 that ends at its limit skips T3
+let signal_t3_s = 0
+if over eq 0
+  meas tran signal_t3_s trig reference val=0.85 rise=4 targ reference val=0.85 fall=4
+end
 meas tran zero_t2_start when reference=0.85 rise=1
 let zero_t2_mid = zero_t2_start + zero_t2_s / 2
 meas tran zero_refp find v(sel_refp) at=$&zero_t2_mid
@@ -55,7 +60,7 @@ let zero_counts = zero_sign * (16 * zero_t2 - zero_t3 + 1) / 16
 let offset_before_mv = zero_counts * 1000 * 0.4 / 256
 let offset_after_mv = error_counts * 1000 * 0.4 / 256
 let t2_clocks = floor(signal_t2_s / tclk + 0.5)
-let t3_clocks = floor(signal_t3_s / tclk + 1)
+let t3_clocks = floor(signal_t3_s / tclk + 1) * (1 - over)
 
 * integrator at the end of the signal T1
 meas tran t1_end when v(sel_vin)=0.85 fall=1

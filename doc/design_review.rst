@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A slow -35 mV input at ff_hot clipped the op-amp during T1 and was read as in range under the old 5120 limit.
      - serious
      - T2 limits of 288 and 4608 counts, inside the linear swing at the smallest RC.
-     - Not built yet: the logic bench case at the T2 limit, the model test of a clipped integrator, and the -0.5 V transistor run at ff_hot. Listed in signoff/pending.
+     - The -0.5 V transistor run at ff_hot, outside CI (conv_m500): OVER set, T2 at its 288-count limit, INT 525 mV from VCM at the end of T1 and CODE saturated. The logic bench case at the T2 limit and the model test of a clipped integrator are not built yet (signoff/pending).
    * - 5
      - A 32-clock T3 limit was too short for an overshoot of 1.5 counts plus the lag of R_SLOW.
      - serious

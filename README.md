@@ -15,9 +15,27 @@ taper-slope is a dual-slope integrating ADC for a wearable health-patch SoC on S
 
 ## Results
 
-Every figure below is from the schematic with the kit's devices, estimated wire loads and junction areas. The core is not drawn yet, so no figure is from an extracted layout. The results come from the `make check` run recorded in the last section.
+Every figure below is from the schematic with the kit's devices, estimated wire loads and junction areas. The core is not drawn yet, so no figure is from an extracted layout. The results come from the `make check` run of 2026-12-24 in a fresh clone, which ended SIGNOFF OPEN.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| fast-range error at -0.3 V (counts) | ±2 at tt, ±3 at every corner | -0.50 | -0.44 | -0.56 | met |
+| fast-range error at +0.02 V (counts) | ±2 at tt, ±3 at every corner | -0.99 | -1.11 | -0.80 | met |
+| fast-range error at +0.35 V (counts) | ±2 at tt, ±3 at every corner | -0.88 | -0.88 | -0.94 | met |
+| fast-range error at +0.02 V, five mismatch samples (counts) | ±2 | -0.99 to +0.08 | | | met |
+| fast-range error at +0.35 V, five mismatch samples (counts) | ±2 | -1.38 to +0.63 | | | met |
+| op-amp gain with its integrator load (dB) | ≥ 70 | 78.0 | 77.8 | 77.4 | met |
+| op-amp phase margin with its integrator load (degrees) | ≥ 60 | 84.4 | 89.6 | 78.5 | met |
+| slow-range input noise, a .noise estimate (uV rms) | ≤ 20 | 9.8 | 11.1 | 8.8 | met |
+| analog supply current while converting (uA) | ≤ 300 | 134.6 | | | met |
+| offset before zero subtraction, five mismatch samples (mV) | ±2 (stretch) | -2.05 to -0.10 | | | missed in two samples |
+| offset after zero subtraction at +0.02 V (mV) | reported | -1.54 | -1.74 | -1.25 | |
+| fast-range INL, slow-range INL, NMRR, model agreement | | | | | not built |
+| controller bench, reset test and flow | | | | | not built |
+
+The fast-range errors are the code after zero subtraction less the ideal code, (VIN - VCM)/0.4 V·256. The slow range is not simulated end to end on transistors. Its INL, NMRR and agreement rows belong to the behavioural model, which is not built yet, and stand in `signoff/pending` with every other part that is not built.
+
+The same run also holds the plan's block budgets, each met at all three corners: drive-path Ron at most 684 Ω with a spread of 348 Ω (limits 2 kΩ and 0.9 kΩ), a comparator decision within 3.4 ns for 50 uV (limit 20 ns) with no wrong decision, and 0.095 uV left on C_INT 16 clocks after a reset from an over-range (limit 5 uV).
 
 ## Use
 
@@ -43,4 +61,4 @@ Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), 
 
 ## Run times
 
-RUN_TIMES
+Each conversion bench runs one zero and one signal conversion on one core. In the `make check` run of 2026-12-24 in a fresh clone on 8 cores, conv_p350 took 364 s at tt, 343 s at ss_cold and 368 s at ff_hot, and the other conversion benches 259 to 356 s. That misses the plan's budget of 5 minutes at ss_cold by about 20 %. The whole `.ci/run`, with 19 conversion runs, the supply run, the block benches and the planted fault, took 16.5 minutes of wall time (104 minutes of CPU time), against an aim of 30 minutes.
