@@ -1,4 +1,4 @@
-.tran 1n {t_stop} 0 10n
+.tran 1n {t_stop} 0 20n
 .csparam vin_delta = {vin_delta}
 .csparam t_stop = {t_stop}
 .csparam tclk = {tclk}

@@ -49,3 +49,7 @@ T3 reads 25 to 38 clocks in the conversion benches, against at most about 26 exp
 ## Simulator tolerance of the conversion benches
 
 The comparator alone decides on integration error within about ±100 uV of its threshold at ngspice's default tolerances, which is at most 1.3 T3 clocks at tt. A conversion of +0.35 V at tt gave the same code at reltol = 1e-3 and 1e-4 (error -0.875 count, T3 of 35 clocks), in 6.3 and 12.5 minutes, so the conversion benches keep the default.
+
+## Conversion bench CPU time
+
+The plan allows 5 minutes of one core for a fast result at ss_cold. With a 10 ns step limit the conversion benches took 343 to 368 s each in the first `make check` run (8 benches at a time on 8 cores). Three variants of conv_p350 at ss_cold were run outside CI, three at a time: a 20 ns step limit (297 s, the same code), XSPICE's trtol raised from 1 to 2 (271 s, the same code), and both (258 s, one T3 clock more). The benches now use the 20 ns step limit. Raising trtol was not taken, because at 7 it made Icarus report time reversals, which void a run.
