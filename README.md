@@ -61,4 +61,4 @@ Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), 
 
 ## Run times
 
-Each conversion bench runs one zero and one signal conversion on one core. In the `make check` run of 2026-12-24 in a fresh clone on 8 cores, conv_p350 took 364 s at tt, 343 s at ss_cold and 368 s at ff_hot, and the other conversion benches 259 to 356 s. That misses the plan's budget of 5 minutes at ss_cold by about 20 %. The whole `.ci/run`, with 19 conversion runs, the supply run, the block benches and the planted fault, took 16.5 minutes of wall time (104 minutes of CPU time), against an aim of 30 minutes.
+Each conversion bench runs one zero and one signal conversion on one core. In the `make check` run of 2026-12-24 in a fresh clone on 8 cores, conv_p350 took 324 s at tt, 307 s at ss_cold and 317 s at ff_hot, and the other conversion benches 212 to 346 s. That misses the plan's budget of 5 minutes at ss_cold by 7 s, with eight benches sharing the machine. The whole `.ci/run`, with 19 conversion runs, the supply run, the block benches and the planted fault, took 14.9 minutes of wall time (93 minutes of CPU time), against an aim of 30 minutes.
