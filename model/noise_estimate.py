@@ -9,11 +9,23 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
+CONTROLLER = Path(__file__).resolve().parents[1] / "rtl" / "taper_slope_ctrl.sv"
+
+
+def controller_parameter(name, source=CONTROLLER):
+    """Integer localparam of the controller, so that its phase lengths live in one place."""
+    text = Path(source).read_text()
+    matches = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+    if len(matches) != 1:
+        raise RuntimeError(f"{source}: expected one localparam {name}, found {len(matches)}")
+    return int(matches[0])
+
+
 CLOCK_HZ = 3.2768e6
-RESET_CLOCKS = 16
-T1_CLOCKS = 65536
+RESET_CLOCKS = controller_parameter("RESET_CLOCKS")
+T1_CLOCKS = controller_parameter("T1_SLOW_CLOCKS")
 POLARITY_CLOCKS = 1
-T2_SLOW_LIMIT = 4608
+T2_SLOW_LIMIT = controller_parameter("T2_SLOW_LIMIT")
 
 T1 = T1_CLOCKS / CLOCK_HZ
 TC = (RESET_CLOCKS + T1_CLOCKS + POLARITY_CLOCKS + T2_SLOW_LIMIT) / CLOCK_HZ

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model import noise_estimate  # noqa: E402
 
 T1 = 0.02
-TC = (16 + 65536 + 1 + 4608) / 3.2768e6
+TC = (16 + 65536 + 1 + noise_estimate.T2_SLOW_LIMIT) / 3.2768e6
 FREQUENCY = np.geomspace(1.0, 1e7, 141)
 
 
@@ -165,3 +165,19 @@ def test_missing_folder_fails(tmp_path):
     result = run_script(tmp_path / "absent")
     assert result.returncode != 0
     assert figures(result.stdout) == {}
+
+
+def test_controller_parameter_reads_one_localparam(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("  localparam int T2_SLOW_LIMIT = 4800;\n  localparam int T2_FAST_LIMIT = 288;\n")
+    assert noise_estimate.controller_parameter("T2_SLOW_LIMIT", source) == 4800
+    assert noise_estimate.controller_parameter("T2_FAST_LIMIT", source) == 288
+
+
+@pytest.mark.parametrize("text", ["", "localparam int T2_SLOW_LIMIT = ;\n",
+                                  "localparam int T2_SLOW_LIMIT = 4800;\nlocalparam int T2_SLOW_LIMIT = 4608;\n"])
+def test_controller_parameter_missing_or_garbled_fails(tmp_path, text):
+    source = tmp_path / "ctrl.sv"
+    source.write_text(text)
+    with pytest.raises(RuntimeError):
+        noise_estimate.controller_parameter("T2_SLOW_LIMIT", source)
