@@ -5,13 +5,26 @@ SIGNOFF ?= signoff
 CONFIG = signoff/taper_slope.toml
 RTL = rtl/taper_slope_cosim.sv rtl/taper_slope_ctrl.sv
 
-.PHONY: build typ corners test check clean
+.PHONY: build gds layout typ corners test check clean
 
 build: build/taper_slope_ctrl.vvp
 
 build/taper_slope_ctrl.vvp: $(RTL)
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# magic exits 0 after a script error, so the old GDS is removed first and its absence fails the target
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds:
+	rm -f build/gds/integrator.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl < /dev/null
+	test -s build/gds/integrator.gds
+
+layout: gds
+	$(SIGNOFF) run signoff/integrator.toml
+	$(MAKE) corners
 
 # one fast-range conversion of +0.35 V at typical
 typ: build
@@ -22,11 +35,42 @@ corners: build
 	$(SIGNOFF) sim $(CONFIG) conv_m300 conv_p020 conv_p350 --corner tt,ss_cold,ff_hot --samples 0 --out build/corners
 	$(SIGNOFF) sim $(CONFIG) conv_p020 conv_p350 --corner tt --samples 5 --out build/mismatch
 
+# block benches at the crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS = benches/crossings.toml
+CROSSING_CORNERS = ss_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high ff_hot_passives_high_1v9
+CROSSING_BENCHES = opamp_ac comparator_decision switch_ron reset_settling noise drive_release
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner)/spec/table.md))
+
+.PHONY: crossings
+
+# every run goes ahead when one fails or misses a row, so the table shows all of them
+# the crossing benches need no controller build
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(MAKE) -k -j2 $(CROSSING_RUNS); status=$$?; \
+	{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	  echo "|---|---|---|---|---|---|---|---|"; \
+	  for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    tail -n +3 build/crossings/$$bench.$$corner/spec/table.md 2>/dev/null || \
+	    echo "| $$bench | | | | $$corner | | | no figure |"; \
+	  done; done; } > build/crossings/table.md; \
+	cat build/crossings/table.md; exit $$status
+
+build/crossings/%/spec/table.md:
+	$(SIGNOFF) sim $(CROSSINGS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 --out build/crossings/$*
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: build test
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# every configuration in signoff/, then the pending list; a FAIL or ERROR of any one fails the target
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: build test gds
+	status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -34,6 +34,7 @@ rclk clk_pad clk 50
 vrstn_source rstn_pad 0 pwl(0 0 {t_start - 2u} 0 {t_start - 2u + 1n} {vddd})
 vstart_source start_pad 0 pwl(0 0 {t_start} 0 {t_start + 1n} {vddd} {t_start + 2*tclk} {vddd} {t_start + 2*tclk + 1n} 0)
 vrange_source range_pad 0 0
+vcal_source cal_pad 0 0
 
 xdut vin vcm refp refn ibias clk cmp reset fast slow sel_vin sel_vcm sel_refp sel_refn vdda 0 taper_slope
 
@@ -42,8 +43,8 @@ xdut vin vcm refp refn ibias clk cmp reset fast slow sel_vin sel_vcm sel_refp se
 .model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.3n t_fall=0.3n input_load=1e-15
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/taper_slope_ctrl.vvp"] delay=100p
 
-abridge_in [clk_pad rstn_pad start_pad range_pad cmp] [clk_d rstn_d start_d range_d cmp_d] to_logic
-actrl [clk_d rstn_d start_d range_d cmp_d]
+abridge_in [clk_pad rstn_pad start_pad range_pad cal_pad cmp] [clk_d rstn_d start_d range_d cal_d cmp_d] to_logic
+actrl [clk_d rstn_d start_d range_d cal_d cmp_d]
 + [reset_d fast_d slow_d sel_vin_d sel_vcm_d sel_refp_d sel_refn_d done_d over_d
 + code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d
 + code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] controller

@@ -4,6 +4,7 @@
 .csparam tclk = {tclk}
 
 .control
+set num_threads=1
 save done over sel_vin sel_refp sel_refn vcm xdut.int
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
@@ -63,9 +64,11 @@ let t2_clocks = floor(signal_t2_s / tclk + 0.5)
 let t3_clocks = floor(signal_t3_s / tclk + 1) * (1 - over)
 
 * integrator at the end of the signal T1
+* read 2 ns early, because the VCM path closing at the end of T1 kicks the vcm pin
 meas tran t1_end when v(sel_vin)=0.85 fall=1
-meas tran vint_t1 find v(xdut.int) at=$&t1_end
-meas tran vcm_t1 find v(vcm) at=$&t1_end
+let t1_read = t1_end - 2e-9
+meas tran vint_t1 find v(xdut.int) at=$&t1_read
+meas tran vcm_t1 find v(vcm) at=$&t1_read
 let vint_t1_mv = (vint_t1 - vcm_t1) * 1000
 
 print code_counts ideal_counts error_counts offset_before_mv offset_after_mv vint_t1_mv t2_clocks t3_clocks over

@@ -55,6 +55,10 @@ end
 let ron_spread_max = worst - best
 echo "ron_max = $&worst"
 echo "ron_spread_max = $&ron_spread_max"
+
+* each reference path at its own level
+let ron_ref_difference = (v(l_refp_1p3)[1] - v(l_refp_1p3)[0] - v(l_refn_0p5)[1] + v(l_refn_0p5)[0]) / 10e-6
+echo "ron_ref_difference = $&ron_ref_difference"
 .endc
 
 .end

@@ -130,17 +130,4 @@ xslow_inv1_p slow_off SLOW VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=
 xslow_inv2_n slow_on slow_off VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the reset driver
 xslow_inv2_p slow_on slow_off VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice n for pfet mobility
 
-* wire loads
-* bottom plate of the capacitor array, 54000 um2 of metal 3 at 12.4 aF/um2
-cwire_int_plate INT VSSA 0.67p
-* INT to the comparator, about 100 um of metal 2
-cwire_int INT VSSA 10f
-* top-plate straps across the array, about 250 um of metal 4
-cwire_sum SUM VSSA 15f
-* DRIVE to both range switches, about 60 um of metal 2
-cwire_drive DRIVE VSSA 6f
-* fast_end and slow_end, about 30 um each
-cwire_fast_end fast_end VSSA 3f
-cwire_slow_end slow_end VSSA 3f
-
 .ends integrator

@@ -36,10 +36,4 @@ xcomp6 comp OUT sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.71 pF unit
 xcomp7 comp OUT sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.71 pF unit
 xcomp8 comp OUT sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.71 pF unit
 
-* wire loads
-* compensation capacitor bottom plate, 3100 um2 of metal 3 at 12.4 aF/um2
-cwire_comp_plate OUT VSSA 40f
-* stage1 from the pair to the driver gates, about 60 um of metal 1
-cwire_stage1 stage1 VSSA 5f
-
 .ends opamp

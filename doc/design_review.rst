@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan alone, working concrete cases through it. Each finding below is a case that failed, with its fix and the test or run that covers it. Findings 1 to 11 come from the first review of the architecture, and findings 12 to 15 from a second reading of the plan and the specification.
+The plan was reviewed before design work by reading the requirements and the plan alone, working concrete cases through it. Each finding below is a case that failed, with its fix and the test or run that covers it. Findings 1 to 11 come from the first review of the architecture, findings 12 to 15 from a second reading of the plan and the specification, and findings 16 to 22 from a reading of the first transistor build (its netlists, a fresh-clone CI run and the waveform of one conversion) and a review of the plan's changes that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reading the requirements and the pla
    * - 12
      - Op-amp offset moves SUM to VCM + Vos, so T2 sees 0.4 V + Vos for one polarity and 0.4 V - Vos for the other. Zero subtraction removes the offset but not this gain difference. At +0.35 V a 2 mV offset costs about 1.1 fast counts, and in the slow range it bends the transfer by about 20 counts at zero. The mismatch row converts only +0.02 V, where the term is tiny.
      - serious
-     - Still open. The op-amp offset read -0.85 to +2.05 mV over ten mismatch samples of opamp_ac (sigma 0.91 mV). A project row, fast_error_mismatch_p350, converts +0.35 V on the same five samples. Auto-zeroing the op-amp, or a separate offset measurement, is left for the model work, which must also carry mismatch offsets into its slow-range INL.
-     - fast_error_mismatch_p350 in signoff/taper_slope.toml. The model's INL with op-amp offsets is not built yet (signoff/pending, ``model``).
+     - The op-amp offset read -0.85 to +2.05 mV over ten mismatch samples of opamp_ac (sigma 0.91 mV). The calibration of finding 17 now measures the slope ratio and the controller corrects it. A project row, fast_error_mismatch_p350, converts +0.35 V on five mismatch samples without a calibration.
+     - calibration_symmetry and fast_error_mismatch_p350 in signoff/taper_slope.toml. The model's INL with op-amp offsets is not built yet (signoff/pending, ``model``).
    * - 13
      - The slow T2 limit of 4608 counts left 512 counts for all offsets. A 3 mV op-amp offset with VIN = VCM - 25 mV needs 4622 counts, so a legal input reported OVER.
      - serious
@@ -87,3 +87,38 @@ The plan was reviewed before design work by reading the requirements and the pla
      - serious
      - The controller holds RESET closed while idle, and the reset T-switch is sized for at most 1.1 kOhm end to end at ss_cold.
      - reset_residue in signoff/taper_slope.toml: the reset_settling bench closes the reset on 0.6 V and reads 0.095 uV left after 16 clocks at ss_cold (0.02 uV at tt, 0.001 uV at ff_hot).
+   * - 16
+     - Every fast conversion's magnitude was about half a count too large. When a reference path opened, DRIVE was kicked to 1.77 V (REFP) or 0.08 V (REFN), the floating outer end of R_FAST followed, and its charge drained into SUM after the count had stopped (INT moved 0.55 mV and 0.85 mV beyond its ramp in a +0.02 V run at tt). Positive inputs, whose polarity differs from the zero conversion's, read about -0.9 count.
+     - serious
+     - DRIVE returns to VCM through the matrix between drive phases, the selected range resistor stays connected to SUM from the end of reset to the end of the conversion, and the fast range changes from R_FAST to R_SLOW only in a two-clock settle phase with DRIVE at VCM. Supersedes finding 7.
+     - The drive_release rows (charge after a REFP and a REFN phase, in counts) and the fast_error rows.
+   * - 17
+     - The op-amp offset (0.41 to 0.71 mV over the corners, sigma about 0.9 mV) makes the REFP and REFN slopes unequal, which bends the slow range at zero by Vos/0.4 V of full scale (44 uV at ff_hot before mismatch). Supersedes the open part of finding 12.
+     - serious
+     - A calibration on the CAL pin measures the slope ratio, and the controller scales every magnitude deintegrated through REFP, to 1/4096.
+     - calibration_symmetry (the calibration bench, five mismatch samples at tt). The model's INL with mismatch offsets is not built yet (signoff/pending, ``model``).
+   * - 18
+     - A slope ratio taken as one REFN-against-REFP conversion less a zero conversion loses half of the offset term (1772 ppm low at Vos = 0.71 mV, about 22 uV of slow INL).
+     - serious
+     - Two REFN-against-REFP conversions with T1 of 256 and 128 clocks, whose difference cancels every fixed term and keeps Vos.
+     - The calibration bench. The logic bench's known-answer case for the arithmetic is not built yet (signoff/pending, ``logic``).
+   * - 19
+     - The same ratio also holds the difference of the REFP and REFN path resistances over R_FAST (up to 900 ppm under the 0.9 kOhm rule), which the slow range sees sixteen times less, so a bench that compares the ratio with the op-amp offset alone could not tell a good calibration from a bad one.
+     - serious
+     - The calibration is judged on code(+0.35 V) + code(-0.35 V), and the REFP and REFN paths are matched to 0.2 kOhm.
+     - calibration_symmetry, and switch_ref_match from the switch_ron bench at every corner.
+   * - 20
+     - R_SLOW is a 16-section ladder of about 0.4 pF in the kit's model, whose output lags by R·C/6 (3.5 clocks at tt, 4 to 5 at ss_cold). Each magnitude gains a constant k, which doubles when the zero and signal conversions differ in polarity (0.44 fast count, and a step of 42 to 60 uV at zero in the slow range).
+     - serious
+     - Two zero conversions with their polarity forced each way give 2k, and the controller subtracts k from every magnitude.
+     - The calibration bench and the fast_error rows. The model's lag from a block run of R_SLOW's step response is not built yet (signoff/pending, ``model``).
+   * - 21
+     - A calibration at reset would run first in every whole-circuit bench, about 850 clocks more, and take each past the 5-minute budget and CI past 30 minutes.
+     - serious
+     - The calibration runs only when CAL is asserted with START. RST_N restores typical defaults.
+     - CI time recorded in the README at each landing.
+   * - 22
+     - A START soon after reset would be lost while a calibration runs, or answered with the calibration's own code (about +4100 sixteenths), which reads as a full-scale result.
+     - serious
+     - DONE rises only for a result, and a START that arrives during the calibration is served after it.
+     - The calibration bench asserts its second START during the calibration and reads both results. The logic bench cases are not built yet (signoff/pending, ``logic``).

@@ -3,7 +3,7 @@
 // ngspice d_cosim maps element 0 of an XSPICE vector to the most
 // significant bit, so each concatenation lists its pins in element order
 module taper_slope_cosim (
-  input  wire [4:0]  inputs,   // CLK RST_N START RANGE CMP
+  input  wire [5:0]  inputs,   // CLK RST_N START RANGE CAL CMP
   output wire [28:0] outputs   // RESET FAST SLOW SEL_VIN SEL_VCM SEL_REFP SEL_REFN DONE OVER CODE[19:0]
 );
 
@@ -11,6 +11,7 @@ module taper_slope_cosim (
   wire        rst_n;
   wire        start;
   wire        range_slow;
+  wire        cal;
   wire        cmp;
   wire        reset;
   wire        fast;
@@ -23,7 +24,7 @@ module taper_slope_cosim (
   wire        over;
   wire [19:0] code;
 
-  assign {clk, rst_n, start, range_slow, cmp} = inputs;
+  assign {clk, rst_n, start, range_slow, cal, cmp} = inputs;
   assign outputs = {reset, fast, slow, sel_vin, sel_vcm, sel_refp, sel_refn, done, over, code};
 
   taper_slope_ctrl controller (
@@ -31,6 +32,7 @@ module taper_slope_cosim (
     .RST_N    (rst_n),
     .START    (start),
     .RANGE    (range_slow),
+    .CAL      (cal),
     .CMP      (cmp),
     .RESET    (reset),
     .FAST     (fast),

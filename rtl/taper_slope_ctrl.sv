@@ -5,6 +5,7 @@ module taper_slope_ctrl (
   input  logic        RST_N,
   input  logic        START,
   input  logic        RANGE,
+  input  logic        CAL,
   input  logic        CMP,
   output logic        RESET,
   output logic        FAST,
@@ -20,13 +21,25 @@ module taper_slope_ctrl (
 
   localparam int RESET_CLOCKS = 16;
   localparam int T1_FAST_CLOCKS = 256;
+  localparam int T1_HALF_CLOCKS = 128;
   localparam int T1_SLOW_CLOCKS = 65536;
   localparam int T2_FAST_LIMIT = 288;
   // the slow limit leaves 704 counts (4.3 mV at the input) above full scale for op-amp
   // and comparator offsets, and 4800 counts still keep the integrator inside 0.35 to
   // 1.45 V at the smallest RC (ff, 70 C), so a clipped integrator still reaches it.
   localparam int T2_SLOW_LIMIT = 4800;
+  localparam int SETTLE_CLOCKS = 2;
   localparam int T3_LIMIT = 48;
+  // one forced zero conversion of a calibration starts on the wrong side of the threshold,
+  // and T3 must return the whole offset plus one count, so those two get 112 clocks (7 counts).
+  localparam int T3_FORCED_LIMIT = 112;
+
+  // the REFN-against-REFP difference of 128 counts, in sixteenths
+  localparam logic signed [21:0] SLOPE_NOMINAL = 22'sd2048;
+
+  // values from the calibration bench at tt on the extracted core, restored by RST_N
+  localparam logic signed [11:0] SLOPE_ERROR_DEFAULT = 12'sd4;
+  localparam logic signed [9:0] LAG_DEFAULT = -10'sd2;
 
   localparam logic signed [21:0] CODE_MAX = 22'sd524287;
   localparam logic signed [21:0] CODE_MIN = -22'sd524288;
@@ -37,155 +50,243 @@ module taper_slope_ctrl (
     INTEGRATING,    // T1
     SAMPLING,       // polarity
     DEINTEGRATING,  // T2
+    SETTLING,
     RESIDUE,        // T3
     STORING
   } state_t;
 
+  // one step of a result or of the calibration
+  typedef enum logic [2:0] {
+    ZERO,
+    SIGNAL,
+    CAL_FULL,       // REFN against REFP, T1 of 256 clocks
+    CAL_HALF,       // the same with T1 of 128 clocks
+    CAL_ZERO_REFP,  // zero conversion deintegrated through REFP
+    CAL_ZERO_REFN   // zero conversion deintegrated through REFN
+  } step_t;
+
   typedef struct packed {
     logic reset;
-    logic fast;
-    logic slow;
     logic vin;
-    logic vcm;
     logic refp;
     logic refn;
-  } switches_t;
+  } paths_t;
 
-  localparam switches_t NO_SWITCHES = '0;
+  localparam paths_t NO_PATHS = '0;
+  localparam paths_t RESET_PATH = 4'b1000;
 
   state_t             state;
+  step_t              step;
   logic               range_slow;
-  logic               measuring_signal;
   logic               polarity;
   logic               limit_hit;
+  logic               calibration_failed;
   logic [15:0]        phase_count;
   logic [12:0]        deintegrate_count;
-  logic [5:0]         residue_count;
+  logic [6:0]         residue_count;
   logic signed [21:0] zero_result;
+  logic signed [21:0] full_magnitude;
+  logic signed [21:0] refp_magnitude;
+  logic signed [11:0] slope_error;
+  logic signed [11:0] slope_pending;
+  logic signed [9:0]  lag;
+
+  logic queued;
+  logic queued_range;
+  logic queued_cal;
 
   logic start_meta;
   logic start_sync;
   logic start_previous;
   logic start_edge;
+  logic [1:0] mode_meta;
+  logic [1:0] mode_sync;
 
+  logic        calibrating;
+  logic        forced;
   logic [15:0] t1_last;
   logic [12:0] t2_limit;
   logic [12:0] deintegrate_next;
-  logic [5:0]  residue_next;
+  logic [6:0]  residue_next;
+  logic [6:0]  t3_limit;
   logic        crossed;
 
   logic signed [21:0] deintegrate_value;
   logic signed [21:0] residue_value;
   logic signed [21:0] magnitude;
+  logic signed [22:0] lag_wide;
+  logic signed [13:0] slope_wide;
+  logic signed [22:0] lag_corrected;
+  logic signed [13:0] slope_factor;
+  logic signed [36:0] product;
+  logic signed [21:0] corrected;
   logic signed [21:0] conversion_result;
   logic signed [21:0] difference;
+  logic signed [21:0] slope_measured;
+  logic signed [21:0] lag_measured;
 
-  // switch paths, grouped by the edges on which they close and open
-  switches_t rising_request;  // T1, set on falling edges
-  switches_t rising_paths;    // T1, closes and opens on rising edges
-  switches_t falling_paths;   // T2, closes and opens on falling edges
-  switches_t held_request;    // reset and T3, set on falling edges
-  switches_t held_retimed;    // rising-edge copy of held_request
-  switches_t closed;
+  // drive paths, grouped by the edges on which they close and open
+  paths_t rising_request;  // T1, set on falling edges
+  paths_t rising_paths;    // T1, closes and opens on rising edges
+  paths_t falling_paths;   // T2, closes and opens on falling edges
+  paths_t held_request;    // reset and T3, set on falling edges
+  paths_t held_retimed;    // rising-edge copy of held_request
+  paths_t closed;
+  logic   fast_closed;
+  logic   slow_closed;
 
-  function automatic switches_t range_path(input logic slow);
-    range_path = NO_SWITCHES;
-    range_path.fast = !slow;
-    range_path.slow = slow;
-  endfunction
-
-  function automatic switches_t reset_path(input logic slow);
-    reset_path = range_path(slow);
-    reset_path.reset = 1'b1;
-    reset_path.vcm = 1'b1;
-  endfunction
-
-  function automatic switches_t integrate_path(input logic slow, input logic signal);
-    integrate_path = range_path(slow);
-    integrate_path.vin = signal;
-    integrate_path.vcm = !signal;
+  function automatic paths_t integrate_path(input step_t kind);
+    integrate_path = NO_PATHS;
+    integrate_path.vin = kind == SIGNAL;
+    integrate_path.refn = kind == CAL_FULL || kind == CAL_HALF;
   endfunction
 
   // polarity 1 means INT above VCM, which REFP pulls back down
-  function automatic switches_t deintegrate_path(input logic slow, input logic above);
-    deintegrate_path = range_path(slow);
+  function automatic paths_t deintegrate_path(input logic above);
+    deintegrate_path = NO_PATHS;
     deintegrate_path.refp = above;
     deintegrate_path.refn = !above;
   endfunction
 
-  function automatic switches_t residue_path(input logic above);
-    residue_path = range_path(1'b1);
+  function automatic paths_t residue_path(input logic above);
+    residue_path = NO_PATHS;
     residue_path.refp = !above;
     residue_path.refn = above;
   endfunction
 
-  // start synchroniser
+  // start synchroniser, with RANGE and CAL taken through the same stages
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       start_meta <= 1'b0;
       start_sync <= 1'b0;
       start_previous <= 1'b0;
+      mode_meta <= '0;
+      mode_sync <= '0;
     end else begin
       start_meta <= START;
       start_sync <= start_meta;
       start_previous <= start_sync;
+      mode_meta <= {CAL, RANGE};
+      mode_sync <= mode_meta;
     end
   end
 
   assign start_edge = start_sync && !start_previous;
 
   // phase limits
-  assign t1_last = range_slow ? 16'(T1_SLOW_CLOCKS - 1) : 16'(T1_FAST_CLOCKS - 1);
+  assign calibrating = step != ZERO && step != SIGNAL;
+  assign forced = step == CAL_ZERO_REFP || step == CAL_ZERO_REFN;
+
+  always_comb begin
+    if (range_slow)
+      t1_last = 16'(T1_SLOW_CLOCKS - 1);
+    else if (step == CAL_HALF)
+      t1_last = 16'(T1_HALF_CLOCKS - 1);
+    else
+      t1_last = 16'(T1_FAST_CLOCKS - 1);
+  end
+
   assign t2_limit = range_slow ? 13'(T2_SLOW_LIMIT) : 13'(T2_FAST_LIMIT);
   assign deintegrate_next = deintegrate_count + 13'd1;
-  assign residue_next = residue_count + 6'd1;
+  assign t3_limit = forced ? 7'(T3_FORCED_LIMIT) : 7'(T3_LIMIT);
+  assign residue_next = residue_count + 7'd1;
 
   // CMP is sampled by the falling-edge state update itself, so a crossing
   // seen at a rising edge opens the path on the falling edge that follows
   assign crossed = CMP != polarity;
 
-  // conversion result in sixteenths of a count
+  // magnitude in sixteenths of a count, with the mean overshoot of the last quantiser added back
   assign deintegrate_value = $signed({9'd0, deintegrate_count});
-  assign residue_value = $signed({16'd0, residue_count});
+  assign residue_value = $signed({15'd0, residue_count});
 
-  // each range adds back the mean overshoot of its last quantiser
   always_comb begin
     if (range_slow)
       magnitude = 22'sd16 * (deintegrate_value - 22'sd1);
     else
       magnitude = 22'sd16 * deintegrate_value - residue_value + 22'sd1;
-    conversion_result = polarity ? -magnitude : magnitude;
   end
 
+  // lag is twice the fast constant in sixteenths. The R_SLOW delay that lengthens the fast T3
+  // lengthens the slow T2 instead, so the slow constant is -16 times the fast one in its own counts.
+  assign lag_wide = $signed({{13{lag[9]}}, lag});
+  assign slope_wide = $signed({{2{slope_error[11]}}, slope_error});
+  assign lag_corrected = range_slow ? $signed({magnitude, 1'b0}) + $signed({lag_wide[18:0], 4'd0})
+                                    : $signed({magnitude, 1'b0}) - lag_wide;
+  // REFP magnitudes shrink and REFN magnitudes grow by half the ratio each, which keeps the gain at VREF
+  assign slope_factor = polarity ? 14'sd4096 - slope_wide : 14'sd4096 + slope_wide;
+  assign product = $signed({{14{lag_corrected[22]}}, lag_corrected}) * $signed({{23{slope_factor[13]}}, slope_factor});
+  assign corrected = 22'((product + 37'sd4096) >>> 13);
+  assign conversion_result = polarity ? -corrected : corrected;
+
   assign difference = conversion_result - zero_result;
+
+  // calibration results
+  assign slope_measured = full_magnitude - magnitude - SLOPE_NOMINAL;
+  assign lag_measured = refp_magnitude + magnitude;
 
   // sequencer
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       state <= IDLE;
+      step <= ZERO;
       range_slow <= 1'b0;
-      measuring_signal <= 1'b0;
       polarity <= 1'b0;
       limit_hit <= 1'b0;
+      calibration_failed <= 1'b0;
       phase_count <= '0;
       deintegrate_count <= '0;
       residue_count <= '0;
       zero_result <= '0;
-      rising_request <= NO_SWITCHES;
-      falling_paths <= NO_SWITCHES;
-      held_request <= reset_path(1'b0);
+      full_magnitude <= '0;
+      refp_magnitude <= '0;
+      slope_error <= SLOPE_ERROR_DEFAULT;
+      slope_pending <= SLOPE_ERROR_DEFAULT;
+      lag <= LAG_DEFAULT;
+      queued <= 1'b0;
+      queued_range <= 1'b0;
+      queued_cal <= 1'b0;
+      rising_request <= NO_PATHS;
+      falling_paths <= NO_PATHS;
+      held_request <= RESET_PATH;
+      fast_closed <= 1'b1;
+      slow_closed <= 1'b0;
       CODE <= '0;
       DONE <= 1'b0;
       OVER <= 1'b0;
     end else begin
+
+      // a start during the calibration waits for its end
+      if (start_edge && calibrating && state != IDLE) begin
+        queued <= 1'b1;
+        queued_range <= mode_sync[0];
+        queued_cal <= mode_sync[1];
+      end
+
       case (state)
         IDLE: begin
-          if (start_edge) begin
-            range_slow <= RANGE;
-            measuring_signal <= 1'b0;
+          if (start_edge || queued) begin
+            if (queued) begin
+              range_slow <= queued_cal ? 1'b0 : queued_range;
+              fast_closed <= queued_cal || !queued_range;
+              slow_closed <= !queued_cal && queued_range;
+              if (queued_cal)
+                step <= CAL_FULL;
+              else
+                step <= ZERO;
+            end else begin
+              range_slow <= mode_sync[1] ? 1'b0 : mode_sync[0];
+              fast_closed <= mode_sync[1] || !mode_sync[0];
+              slow_closed <= !mode_sync[1] && mode_sync[0];
+              if (mode_sync[1])
+                step <= CAL_FULL;
+              else
+                step <= ZERO;
+            end
+            queued <= 1'b0;
             limit_hit <= 1'b0;
+            calibration_failed <= 1'b0;
             phase_count <= '0;
-            held_request <= reset_path(RANGE);
+            held_request <= RESET_PATH;
             DONE <= 1'b0;
             OVER <= 1'b0;
             state <= RESETTING;
@@ -195,8 +296,8 @@ module taper_slope_ctrl (
         RESETTING: begin
           if (phase_count == 16'(RESET_CLOCKS - 1)) begin
             phase_count <= '0;
-            held_request <= NO_SWITCHES;
-            rising_request <= integrate_path(range_slow, measuring_signal);
+            held_request <= NO_PATHS;
+            rising_request <= integrate_path(step);
             state <= INTEGRATING;
           end else begin
             phase_count <= phase_count + 16'd1;
@@ -206,7 +307,7 @@ module taper_slope_ctrl (
         INTEGRATING: begin
           if (phase_count == t1_last) begin
             phase_count <= '0;
-            rising_request <= NO_SWITCHES;
+            rising_request <= NO_PATHS;
             state <= SAMPLING;
           end else begin
             phase_count <= phase_count + 16'd1;
@@ -214,32 +315,53 @@ module taper_slope_ctrl (
         end
 
         SAMPLING: begin
-          polarity <= CMP;
+          if (step == CAL_ZERO_REFP) begin
+            polarity <= 1'b1;
+            falling_paths <= deintegrate_path(1'b1);
+          end else if (step == CAL_ZERO_REFN) begin
+            polarity <= 1'b0;
+            falling_paths <= deintegrate_path(1'b0);
+          end else begin
+            polarity <= CMP;
+            falling_paths <= deintegrate_path(CMP);
+          end
           deintegrate_count <= '0;
           residue_count <= '0;
-          falling_paths <= deintegrate_path(range_slow, CMP);
           state <= DEINTEGRATING;
         end
 
         DEINTEGRATING: begin
           deintegrate_count <= deintegrate_next;
           if (crossed || deintegrate_next == t2_limit) begin
-            falling_paths <= NO_SWITCHES;
+            falling_paths <= NO_PATHS;
+            phase_count <= '0;
             if (!crossed)
               limit_hit <= 1'b1;
-            if (crossed && !range_slow) begin
-              held_request <= residue_path(polarity);
-              state <= RESIDUE;
-            end else begin
+            if (crossed && !range_slow)
+              state <= SETTLING;
+            else
               state <= STORING;
-            end
+          end
+        end
+
+        // DRIVE rests at VCM while the range switch changes, so its injection is the same for both polarities
+        SETTLING: begin
+          phase_count <= phase_count + 16'd1;
+          if (phase_count == 16'd0) begin
+            fast_closed <= 1'b0;
+            slow_closed <= 1'b1;
+          end
+          if (phase_count == 16'(SETTLE_CLOCKS - 1)) begin
+            phase_count <= '0;
+            held_request <= residue_path(polarity);
+            state <= RESIDUE;
           end
         end
 
         RESIDUE: begin
           residue_count <= residue_next;
-          if (!crossed || residue_next == 6'(T3_LIMIT)) begin
-            held_request <= NO_SWITCHES;
+          if (!crossed || residue_next == t3_limit) begin
+            held_request <= NO_PATHS;
             if (crossed)
               limit_hit <= 1'b1;
             state <= STORING;
@@ -247,27 +369,67 @@ module taper_slope_ctrl (
         end
 
         STORING: begin
-          held_request <= reset_path(range_slow);
-          if (!measuring_signal) begin
-            zero_result <= conversion_result;
-            measuring_signal <= 1'b1;
-            state <= RESETTING;
-          end else begin
-            if (limit_hit) begin
-              CODE <= polarity ? 20'h80000 : 20'h7FFFF;
-              OVER <= 1'b1;
-            end else if (difference > CODE_MAX) begin
-              CODE <= 20'h7FFFF;
-              OVER <= 1'b1;
-            end else if (difference < CODE_MIN) begin
-              CODE <= 20'h80000;
-              OVER <= 1'b1;
-            end else begin
-              CODE <= difference[19:0];
+          held_request <= RESET_PATH;
+          fast_closed <= !range_slow;
+          slow_closed <= range_slow;
+          state <= RESETTING;
+
+          case (step)
+            ZERO: begin
+              zero_result <= conversion_result;
+              step <= SIGNAL;
             end
-            DONE <= 1'b1;
-            state <= IDLE;
-          end
+
+            SIGNAL: begin
+              if (limit_hit) begin
+                CODE <= polarity ? 20'h80000 : 20'h7FFFF;
+                OVER <= 1'b1;
+              end else if (difference > CODE_MAX) begin
+                CODE <= 20'h7FFFF;
+                OVER <= 1'b1;
+              end else if (difference < CODE_MIN) begin
+                CODE <= 20'h80000;
+                OVER <= 1'b1;
+              end else begin
+                CODE <= difference[19:0];
+              end
+              DONE <= 1'b1;
+              state <= IDLE;
+            end
+
+            CAL_FULL: begin
+              full_magnitude <= magnitude;
+              calibration_failed <= calibration_failed || limit_hit;
+              step <= CAL_HALF;
+            end
+
+            CAL_HALF: begin
+              calibration_failed <= calibration_failed || limit_hit;
+              if (slope_measured > 22'sd2047 || slope_measured < -22'sd2047)
+                calibration_failed <= 1'b1;
+              else
+                slope_pending <= 12'(slope_measured);
+              step <= CAL_ZERO_REFP;
+            end
+
+            CAL_ZERO_REFP: begin
+              refp_magnitude <= magnitude;
+              calibration_failed <= calibration_failed || limit_hit;
+              step <= CAL_ZERO_REFN;
+            end
+
+            CAL_ZERO_REFN: begin
+              // a calibration that hit a limit keeps the values it had before
+              if (!calibration_failed && !limit_hit && lag_measured <= 22'sd511 && lag_measured >= -22'sd511) begin
+                slope_error <= slope_pending;
+                lag <= 10'(lag_measured);
+              end
+              step <= ZERO;
+              state <= IDLE;
+            end
+
+            default: state <= IDLE;
+          endcase
         end
 
         default: state <= IDLE;
@@ -278,8 +440,8 @@ module taper_slope_ctrl (
   // rising-edge retiming
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      rising_paths <= NO_SWITCHES;
-      held_retimed <= reset_path(1'b0);
+      rising_paths <= NO_PATHS;
+      held_retimed <= RESET_PATH;
     end else begin
       rising_paths <= rising_request;
       held_retimed <= held_request;
@@ -287,14 +449,15 @@ module taper_slope_ctrl (
   end
 
   // The held pair closes on the rising edge and opens on the falling edge.
-  // Paths of one output never overlap, so the OR cannot glitch.
+  // Paths of one output never overlap, and no two drive paths change on the same edge,
+  // so neither the OR nor the VCM select can glitch.
   assign closed = rising_paths | falling_paths | (held_request & held_retimed);
 
   assign RESET = closed.reset;
-  assign FAST = closed.fast;
-  assign SLOW = closed.slow;
+  assign FAST = fast_closed;
+  assign SLOW = slow_closed;
   assign SEL_VIN = closed.vin;
-  assign SEL_VCM = closed.vcm;
+  assign SEL_VCM = !(closed.vin || closed.refp || closed.refn);
   assign SEL_REFP = closed.refp;
   assign SEL_REFN = closed.refn;
 

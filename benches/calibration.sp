@@ -1,0 +1,194 @@
+calibration, then fast-range results of +0.35 V and -0.35 V about vcm, controller through d_cosim
+
+.include $ROOT/design/taper_slope.spice
+
+.param tclk = {1/3.2768e6}
+.param vcm_level = 0.9
+.param vref = 0.4
+.param vin_delta = 0.35
+.param t_ramp = 5u
+.param t_start = 12u
+.param t_vin_step = {t_start + 2450*tclk}
+.param t_second = {t_start + 2500*tclk}
+.param clocks = 3600
+.param t_stop = {t_start + clocks*tclk}
+
+* supplies, ramped from zero
+vdda_source vdda_pad 0 pwl(0 0 {t_ramp} {vdd})
+rdda vdda_pad vdda 0.5
+cdda vdda 0 2n
+vddd_source vddd 0 pwl(0 0 {t_ramp} {vddd})
+
+* bench references and input, each through its source impedance
+vcm_source vcm_pad 0 {vcm_level}
+rvcm vcm_pad vcm 50
+vrefp_source refp_pad 0 {vcm_level + vref}
+rrefp refp_pad refp 20
+vrefn_source refn_pad 0 {vcm_level - vref}
+rrefn refn_pad refn 20
+vin_source vin_pad 0 pwl(0 {vcm_level + vin_delta} {t_vin_step} {vcm_level + vin_delta} {t_vin_step + 100n} {vcm_level - vin_delta})
+rvin vin_pad vin 100
+vbias_rail bias_rail 0 {vdd}
+ibias_source bias_rail ibias 10u
+
+* clock with 1 ns edges
+vclk_source clk_pad 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_pad clk 50
+
+* controller pins
+* CAL comes with the first START, and the second START arrives during the calibration, so it waits
+vrstn_source rstn_pad 0 pwl(0 0 {t_start - 2u} 0 {t_start - 2u + 1n} {vddd})
+vstart_source start_pad 0 pwl(0 0 {t_start} 0 {t_start + 1n} {vddd} {t_start + 2*tclk} {vddd} {t_start + 2*tclk + 1n} 0
++ {t_start + 6*tclk} 0 {t_start + 6*tclk + 1n} {vddd} {t_start + 8*tclk} {vddd} {t_start + 8*tclk + 1n} 0
++ {t_second} 0 {t_second + 1n} {vddd} {t_second + 2*tclk} {vddd} {t_second + 2*tclk + 1n} 0)
+vcal_source cal_pad 0 pwl(0 0 {t_start - tclk} 0 {t_start - tclk + 1n} {vddd} {t_start + 3*tclk} {vddd} {t_start + 3*tclk + 1n} 0)
+vrange_source range_pad 0 0
+
+xdut vin vcm refp refn ibias clk cmp reset fast slow sel_vin sel_vcm sel_refp sel_refn vdda 0 taper_slope
+
+* controller through d_cosim
+.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
+.model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.3n t_fall=0.3n input_load=1e-15
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/taper_slope_ctrl.vvp"] delay=100p
+
+abridge_in [clk_pad rstn_pad start_pad range_pad cal_pad cmp] [clk_d rstn_d start_d range_d cal_d cmp_d] to_logic
+actrl [clk_d rstn_d start_d range_d cal_d cmp_d]
++ [reset_d fast_d slow_d sel_vin_d sel_vcm_d sel_refp_d sel_refn_d done_d over_d
++ code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d
++ code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] controller
+abridge_out [reset_d fast_d slow_d sel_vin_d sel_vcm_d sel_refp_d sel_refn_d]
++ [reset_q fast_q slow_q sel_vin_q sel_vcm_q sel_refp_q sel_refn_q] to_analog
+abridge_flags [done_d over_d] [done over] to_analog
+abridge_code [code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d
++ code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [code19 code18 code17 code16 code15 code14 code13 code12 code11 code10
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] to_analog
+
+* controller output drivers into the switch inputs
+rreset reset_q reset 200
+rfast fast_q fast 200
+rslow slow_q slow 200
+rsel_vin sel_vin_q sel_vin 200
+rsel_vcm sel_vcm_q sel_vcm 200
+rsel_refp sel_refp_q sel_refp 200
+rsel_refn sel_refn_q sel_refn 200
+
+.tran 1n {t_stop} 0 20n
+.csparam vin_delta = {vin_delta}
+.csparam tclk = {tclk}
+.csparam t_second = {t_second}
+
+.control
+set num_threads=1
+save done over sel_refp sel_refn
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
+let logic_mid = 0.85
+
+* first result, read just before the second START
+let t_read = t_second - 10e-9
+stop when time > $&t_read
+run
+let last = length(time) - 1
+let first_done = v(done)[last]
+let first_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let first_code = first_code + weight * (v(code$bit)[last] gt logic_mid)
+  let weight = weight * 2
+end
+let first_code = first_code - 524288 * (v(code19)[last] gt logic_mid)
+let first_over = v(over)[last] gt logic_mid
+
+* second result: past the START, then until DONE, then 50 ns for the code word
+let t_wait = t_second + 20 * tclk
+delete all
+stop when time > $&t_wait
+resume
+delete all
+stop when v(done) > 0.85
+resume
+let last = length(time) - 1
+let t_hold = time[last] + 50e-9
+delete all
+stop when time > $&t_hold
+resume
+
+let last = length(time) - 1
+let second_done = v(done)[last]
+let second_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let second_code = second_code + weight * (v(code$bit)[last] gt logic_mid)
+  let weight = weight * 2
+end
+let second_code = second_code - 524288 * (v(code19)[last] gt logic_mid)
+let second_over = v(over)[last] gt logic_mid
+
+if first_done lt logic_mid
+  echo "Error: DONE had not risen for the +0.35 V result before the second START"
+end
+if second_done lt logic_mid
+  echo "Error: DONE never rose for the -0.35 V result"
+end
+
+let ideal_counts = vin_delta / 0.4 * 256
+let error_counts_p350 = first_code / 16 - ideal_counts
+let error_counts_m350 = second_code / 16 + ideal_counts
+let symmetry_counts = (first_code + second_code) / 16
+let over_results = first_over + second_over
+
+* calibration phases from the reference selects, in order:
+* T1, T2 and T3 at 256 clocks, the same at 128 clocks, then T2 and T3 of each forced zero conversion
+let reference = v(sel_refp) + v(sel_refn)
+meas tran full_t1_s trig reference val=0.85 rise=1 targ reference val=0.85 fall=1
+meas tran full_t2_s trig reference val=0.85 rise=2 targ reference val=0.85 fall=2
+meas tran full_t3_s trig reference val=0.85 rise=3 targ reference val=0.85 fall=3
+meas tran half_t1_s trig reference val=0.85 rise=4 targ reference val=0.85 fall=4
+meas tran half_t2_s trig reference val=0.85 rise=5 targ reference val=0.85 fall=5
+meas tran half_t3_s trig reference val=0.85 rise=6 targ reference val=0.85 fall=6
+meas tran refp_t2_s trig reference val=0.85 rise=7 targ reference val=0.85 fall=7
+meas tran refp_t3_s trig reference val=0.85 rise=8 targ reference val=0.85 fall=8
+meas tran refn_t2_s trig reference val=0.85 rise=9 targ reference val=0.85 fall=9
+meas tran refn_t3_s trig reference val=0.85 rise=10 targ reference val=0.85 fall=10
+
+meas tran refp_t2_start when reference=0.85 rise=7
+meas tran refn_t2_start when reference=0.85 rise=9
+let refp_t2_mid = refp_t2_start + refp_t2_s / 2
+let refn_t2_mid = refn_t2_start + refn_t2_s / 2
+meas tran refp_check find v(sel_refp) at=$&refp_t2_mid
+meas tran refn_check find v(sel_refn) at=$&refn_t2_mid
+if refp_check lt logic_mid
+  echo "Error: the first forced zero conversion did not deintegrate through REFP"
+end
+if refn_check lt logic_mid
+  echo "Error: the second forced zero conversion did not deintegrate through REFN"
+end
+
+* DONE must first rise for the queued result, after its own zero and signal phases
+meas tran result_end when reference=0.85 fall=14
+meas tran done_first when v(done)=0.85 rise=1
+if done_first lt result_end
+  echo "Error: DONE rose before the first result was finished"
+end
+
+let full_t1 = floor(full_t1_s / tclk + 0.5)
+let half_t1 = floor(half_t1_s / tclk + 0.5)
+if full_t1 ne 256
+  echo "Error: the first calibration T1 is not 256 clocks"
+end
+if half_t1 ne 128
+  echo "Error: the second calibration T1 is not 128 clocks"
+end
+
+let full_m = 16 * floor(full_t2_s / tclk + 0.5) - floor(full_t3_s / tclk + 1) + 1
+let half_m = 16 * floor(half_t2_s / tclk + 0.5) - floor(half_t3_s / tclk + 1) + 1
+let refp_m = 16 * floor(refp_t2_s / tclk + 0.5) - floor(refp_t3_s / tclk + 1) + 1
+let refn_m = 16 * floor(refn_t2_s / tclk + 0.5) - floor(refn_t3_s / tclk + 1) + 1
+let slope_error = full_m - half_m - 2048
+let lag_twice = refp_m + refn_m
+
+print symmetry_counts error_counts_p350 error_counts_m350 slope_error lag_twice over_results
+.endc
+
+.end

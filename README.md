@@ -13,39 +13,43 @@ taper-slope is a dual-slope integrating ADC for a wearable health-patch SoC on S
  IBIAS ──> bias ──> opamp, comparator                     CODE, DONE, OVER <──┘
 ```
 
-## Results
+## Pins
 
-Every figure below is from the schematic with the kit's devices, estimated wire loads and junction areas. The core is not drawn yet, so no figure is from an extracted layout. The results come from the `make check` run of 2026-12-24 in a fresh clone, which ended SIGNOFF OPEN.
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.7 to 1.9 V |
+| VDDD, VSSD | supply | controller supply, 1.7 to 1.9 V |
+| VIN | analog in | input, VCM ± 0.4 V (fast) or VCM ± 25 mV (slow) |
+| VCM | analog in | common mode, 0.9 V |
+| REFP, REFN | analog in | VCM + 0.4 V and VCM − 0.4 V |
+| IBIAS | analog in | 10 uA bias current into the pin |
+| CLK | digital in | 3.2768 MHz conversion clock |
+| RST_N | digital in | asynchronous reset, active low; restores the calibration's typical values |
+| START | digital in | a rising edge starts a result, or a calibration with CAL at 1 |
+| RANGE | digital in | 0 fast, 1 slow, sampled at START |
+| CAL | digital in | 1 at START runs a calibration, which raises no DONE |
+| CODE[19:0] | digital out | result in sixteenths of a count, two's complement |
+| DONE | digital out | result valid, held until the next START |
+| OVER | digital out | a phase reached its limit and CODE saturated |
 
-| Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| fast-range error at -0.3 V (counts) | ±2 at tt, ±3 at every corner | -0.50 | -0.44 | -0.56 | met |
-| fast-range error at +0.02 V (counts) | ±2 at tt, ±3 at every corner | -0.99 | -1.11 | -0.80 | met |
-| fast-range error at +0.35 V (counts) | ±2 at tt, ±3 at every corner | -0.88 | -0.88 | -0.94 | met |
-| fast-range error at +0.02 V, five mismatch samples (counts) | ±2 | -0.99 to +0.08 | | | met |
-| fast-range error at +0.35 V, five mismatch samples (counts) | ±2 | -1.38 to +0.63 | | | met |
-| op-amp gain with its integrator load (dB) | ≥ 70 | 78.0 | 77.8 | 77.4 | met |
-| op-amp phase margin with its integrator load (degrees) | ≥ 60 | 84.4 | 89.6 | 78.5 | met |
-| slow-range input noise, a .noise estimate (uV rms) | ≤ 20 | 9.8 | 11.1 | 8.8 | met |
-| analog supply current while converting (uA) | ≤ 300 | 134.6 | | | met |
-| offset before zero subtraction, five mismatch samples (mV) | ±2 (stretch) | -2.05 to -0.10 | | | missed in two samples |
-| offset after zero subtraction at +0.02 V (mV) | reported | -1.54 | -1.74 | -1.25 | |
-| fast-range INL, slow-range INL, NMRR, model agreement | | | | | not built |
-| controller bench, reset test and flow | | | | | not built |
+The datasheet (`doc/datasheet.md`) gives the phases of a conversion and of the calibration.
 
-The fast-range errors are the code after zero subtraction less the ideal code, (VIN - VCM)/0.4 V·256. The slow range is not simulated end to end on transistors. Its INL, NMRR and agreement rows belong to the behavioural model, which is not built yet, and stand in `signoff/pending` with every other part that is not built.
-
-The same run also holds the plan's block budgets, each met at all three corners: drive-path Ron at most 684 Ω with a spread of 348 Ω (limits 2 kΩ and 0.9 kΩ), a comparator decision within 3.4 ns for 50 uV (limit 20 ns) with no wrong decision, and 0.095 uV left on C_INT 16 clocks after a reset from an over-range (limit 5 uV).
+@@RESULTS@@
 
 ## Use
 
 ```
-make typ      # one fast-range conversion of +0.35 V at typical: code, ideal code and error
-make check    # build from source, pytest, then signoff run on signoff/taper_slope.toml
-make corners  # -0.3, +0.02 and +0.35 V at every corner, then five mismatch samples
+make typ        # one fast-range conversion of +0.35 V at typical: code, ideal code and error
+make gds        # draw the integrator core with Magic into build/gds/integrator.gds
+make layout     # draw the core, sign it off (signoff/integrator.toml), then make corners on it
+make check      # build, pytest, draw the core, then signoff run on each configuration in signoff/
+make corners    # -0.3, +0.02 and +0.35 V at every corner, then five mismatch samples
+make crossings  # the block benches at the crossings of supply, temperature and passives, outside CI
 ```
 
-Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT/sky130A`, Python 3.11 with the packages pinned in `requirements.txt` (`.ci/run` installs them in `build/venv`), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, `make check` ends SIGNOFF OPEN.
+`.ci/run` installs what it needs, checks that ngspice, Icarus, signoff, Magic, netgen and KLayout are on the path, and runs `make check`. It fails on SIGNOFF FAIL or SIGNOFF ERROR of any configuration.
+
+Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), Icarus Verilog 13, Magic, netgen and KLayout with its Python module, the SKY130 PDK under `$PDK_ROOT/sky130A`, Python 3.11 with the packages pinned in `requirements.txt` (`.ci/run` installs them in `build/venv`), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, `make check` ends SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -53,10 +57,11 @@ Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), 
 |---|---|
 | `design/` | one hand-written SPICE subcircuit a block: `opamp`, `integrator`, `comparator`, `switch_matrix`, `bias`, and the analog top `taper_slope` |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `layout/` | the Magic Tcl script that draws the integrator core |
 | `benches/` | ngspice testbenches, named as the rows they feed |
 | `model/` | the noise estimate that follows the noise bench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the sign-off configurations of the converter and of the drawn core, their locked limits and the pending list |
+| `doc/` | the datasheet, the design review table, the design notes, the crossings, and the layout plot with its script |
 | `tests/` | pytest tests and the planted faults |
 
 ## Run times

@@ -42,9 +42,23 @@ The switch edges seen by the analog blocks lagged the clock by about 1 ns more t
 
 Inside a `let`, ngspice reads `>` as output redirection, so the first conversion runs failed to parse their result word. The scripts use `gt` and `lt`.
 
-## Open: a constant half count in every fast conversion
+## A constant half count in every fast conversion
 
-T3 reads 25 to 38 clocks in the conversion benches, against at most about 26 expected from an overshoot of up to one and a half counts. Each conversion's magnitude is therefore short by about half a count. The constant cancels when the zero and signal conversions share a polarity (-0.3 V read -0.5 count at tt) and doubles when they do not (+0.02 V read -0.99 and +0.35 V read -0.875 at tt). The rows hold, but the cause is not yet isolated between R_SLOW's distributed capacitance and the charge that the large range switches inject into the floating outer end of the resistor. The model must carry it.
+T3 read 25 to 38 clocks in the first conversion benches, against at most about 26 expected from an overshoot of up to one and a half counts, so each magnitude was about half a count too large. The constant cancelled when the zero and signal conversions shared a polarity (-0.3 V read -0.5 count at tt) and doubled when they did not (+0.02 V read -0.99 and +0.35 V read -0.875 at tt). The waveform of a +0.02 V conversion at tt showed two causes. When the REFP path opened at the end of the zero conversion's T2, nothing held DRIVE, which was kicked to 1.77 V; the floating outer end of R_FAST (about 50 fF) followed, and its charge moved INT 0.55 mV beyond its ramp after the count had stopped. After REFN opened at the end of the signal's T2, DRIVE went to 0.08 V and INT moved about 0.85 mV. That charge always continues the deintegration. The second cause is R_SLOW itself, a 16-section ladder of about 0.4 pF in the kit's model, whose output lags by R·C/6, about 3.5 clocks at tt, so every T3 runs long by a fixed amount.
+
+The controller now returns DRIVE to VCM through the matrix whenever no drive phase runs, keeps the selected range resistor connected to SUM from the end of reset to the end of the conversion, and moves the fast range from R_FAST to R_SLOW only in a two-clock settle phase with DRIVE at VCM. The drive_release bench measures the charge that still reaches C_INT after a drive phase ends. The lag is measured by the calibration's two forced zero conversions and subtracted by the controller. Figures after the fix are in the README's results table, from the extracted core.
+
+## Integrator read at the end of T1
+
+The conversion benches read INT at the falling edge of the input select, which is also when the VCM path closes. The VCM pin moves by the closing path's charge through its 50 Ohm source for a few nanoseconds, so the integrator swing printed as vint_t1_mv depended on where the step fell. The benches now read INT and VCM 2 ns before the edge.
+
+## Metal 1 minimum area on the gate pads
+
+The first drawn core had 21 KLayout DRC errors and 63 Magic markers, all of metal 1 minimum area (0.083 um2) on the contact pads of the short-channel gates, L below 0.5 um, where the kit's generator leaves a pad of one contact. The layout script widens those pads to 0.40 um, and `signoff run signoff/integrator.toml` then read zero DRC errors and an LVS match of 134 devices and 10 ports.
+
+## Extraction of the wiring under the MIM plates
+
+Magic's extraction of the drawn core gives 6936 fF of wiring capacitance, 4.45 pF of it from SUM to INT and 0.26 pF from INT to the compensation node. That is the metal 4 top-plate straps over metal 3 under the MIM top plates, about 48,100 um2 at 84 aF/um2. The kit's extraction rules place the MIM plane outside the metal stack, so metal 4 over a capacitor's bottom plate counts as wire capacitance even though the plate between them screens it. C_INT and the compensation capacitor therefore read about 4.5 % high in every extracted run: at tt the fast RC is 104.55 us extracted against 100.09 us on the schematic, the phase margin 83.28 against 85.8 degrees, and the noise estimate 10.26 against 9.83 uV (core_ac and opamp_ac, `signoff sim` at tt, outside CI). The circuit is unchanged. The extracted figures are the ones held by the rows. They err on the cautious side for the phase margin and the noise, and on the optimistic side for the integrator swing, whose RC may be up to 4.5 % smaller than read.
 
 ## Simulator tolerance of the conversion benches
 
