@@ -1,6 +1,6 @@
 # taper-slope
 
-taper-slope is a dual-slope integrating ADC for a wearable health-patch SoC on SKY130, designed at transistor level. Its slow range integrates for exactly 20 ms (65536 periods of a 3.2768 MHz clock), so 50 Hz and its harmonics fall in the sinc nulls, and reads ±25 mV from a thermistor or strain bridge. Its fast range integrates for 256 clocks and reads ±0.4 V of battery or electrode DC around a 0.9 V common mode. Both ranges deintegrate against a 0.4 V reference. After the fast range's deintegration, a residue phase returns the integrator's overshoot through the slow resistor, which is 16 matched units against the fast resistor's one, and adds four fractional bits to the code. Every result is a signal conversion less a zero conversion taken with the input at common mode. The SystemVerilog controller runs in every transistor testbench through ngspice's d_cosim.
+taper-slope is a dual-slope integrating ADC for a wearable health-patch SoC on SKY130, designed at transistor level. Its slow range integrates for exactly 20 ms (65536 periods of a 3.2768 MHz clock), so 50 Hz and its harmonics fall in the sinc nulls, and reads ±25 mV from a thermistor or strain bridge. Its fast range integrates for 256 clocks and reads ±0.4 V of battery or electrode DC around a 0.9 V common mode. Both ranges deintegrate against a 0.4 V reference. After the fast range's deintegration, a residue phase returns the integrator's overshoot through the slow resistor, which is 16 matched units against the fast resistor's one, and adds four fractional bits to the code. Every result is a signal conversion less a zero conversion taken with the input at common mode. A calibration, run when CAL is high at START, measures the ratio of the two reference slopes, which the op-amp offset makes unequal, and the lag of the slow resistor, and the controller corrects every later result by both. The SystemVerilog controller runs in every transistor testbench through ngspice's d_cosim.
 
 ```
  VIN ──┐                                    reset T-switch
@@ -34,7 +34,38 @@ taper-slope is a dual-slope integrating ADC for a wearable health-patch SoC on S
 
 The datasheet (`doc/datasheet.md`) gives the phases of a conversion and of the calibration.
 
-@@RESULTS@@
+## Results
+
+Every figure below comes from one run: `.ci/run` in a fresh clone of commit f9feaff on 2026-12-25, 04:14 to 04:57 UTC, on 8 cores, which ended SIGNOFF PASS for `signoff/integrator.toml` and SIGNOFF OPEN for `signoff/taper_slope.toml` (only the rows and parts in `signoff/pending` open). In every bench that holds the integrator core (the conversion, calibration, drive_release, opamp_ac, noise, reset_settling and supply benches), the core is the netlist that the same run extracted from the drawn layout; the bias, comparator and switch matrix are their schematics with the kit's devices. The `netlist` column of the run's `values.csv` reads "schematic" for every row, while the run's `cells.spice` holds the extracted integrator with 271 extracted wiring capacitors, and signoff's notes name only the bias, comparator and switch matrix as simulated without a layout; both files and the run's report.json were read for this table. Margin is the distance from the worst figure to the nearer limit.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Margin | Status |
+|---|---|---|---|---|---|---|
+| fast-range error at -0.3 V (counts) | ±2 at tt, ±3 at every corner | +0.06 | +0.13 | 0.00 | 1.94 at tt, 2.88 | met |
+| fast-range error at +0.02 V (counts) | ±2 at tt, ±3 at every corner | +0.01 | +0.01 | +0.08 | 1.99 at tt, 2.93 | met |
+| fast-range error at +0.35 V (counts) | ±2 at tt, ±3 at every corner | -0.06 | +0.06 | -0.06 | 1.94 at tt, 2.94 | met |
+| fast-range error at +0.02 V, five mismatch samples (counts) | ±2 | -0.05 to +0.08 | | | 1.93 | met |
+| fast-range error at +0.35 V, five mismatch samples, no calibration (counts) | ±2 | -1.06 to +0.88 | | | 0.94 | met |
+| code(+0.35 V) + code(-0.35 V) after a calibration, five mismatch samples (counts) | ±0.25 | 0 to +0.125 | | | 0.125 | met |
+| op-amp gain with its integrator load (dB) | ≥ 70 | 78.05 | 77.77 | 77.38 | 7.38 | met |
+| op-amp phase margin with its integrator load (degrees) | ≥ 60 | 83.28 | 88.60 | 77.48 | 17.48 | met |
+| slow-range input noise, a .noise estimate (uV rms) | ≤ 20 | 10.26 | 11.55 | 9.20 | 8.45 | met |
+| analog supply current while converting (uA) | ≤ 300 | 134.6 | | | 165.4 | met |
+| charge reaching C_INT after a REFP phase (counts) | ±0.05 | -0.0165 | -0.0161 | -0.0156 | 0.034 | met |
+| charge reaching C_INT after a REFN phase (counts) | ±0.05 | -0.0163 | -0.0160 | -0.0155 | 0.034 | met |
+| offset before zero subtraction, five mismatch samples (mV) | ±2 (stretch) | -4.59 to +2.64 | | | | missed in three samples |
+| offset after zero subtraction at +0.02 V (mV) | reported | +0.02 | +0.02 | +0.12 | | |
+| fast-range INL, slow-range INL, NMRR, model agreement | | | | | | not built |
+| controller bench, reset test and flow | | | | | | not built |
+
+The fast-range errors are the code after zero subtraction less the ideal code, (VIN - VCM)/0.4 V·256, with the controller's typical calibration values from RST_N and no calibration run; the calibration row runs one first. The mismatch samples of the extracted core read larger offsets before zero subtraction than those of the schematic in the earlier run (-2.05 to -0.10 mV), which was not looked into further; zero subtraction removes them, and the worst uncalibrated +0.35 V error, -1.06 counts, is the sample with the -4.59 mV offset. The slow range is not simulated end to end on transistors. Its INL, NMRR and agreement rows belong to the behavioural model, which is not built yet, and stand in `signoff/pending` with every other part that is not built.
+
+The same run also holds the plan's block budgets, each met at all three corners: drive-path Ron at most 684 Ω with a spread of 348 Ω (limits 2 kΩ and 0.9 kΩ), the REFP path less the REFN path -32 to -49 Ω (limit ±200 Ω), a comparator decision within 3.4 ns for 50 uV (limit 20 ns) with no wrong decision, and 0.24 uV left on C_INT 16 clocks after a reset from an over-range (limit 5 uV). The planted fault miller_wrong_node was caught, with a phase margin of 10.0 to 10.4 degrees. The block benches also ran at the crossings of supply, temperature and passives, outside CI, with every row met (`doc/crossings.md`).
+
+## Layout
+
+![integrator core](doc/integrator_layout.png)
+
+The integrator core is drawn by one Magic Tcl script, `layout/integrator.tcl`, from the kit's device generators, with every wire placed by coordinates: the 8 × 8 array of C_INT's cap_mim_m3_1 units on the left, with bottom plates on INT and SUM's straps above; the 17 res_xhigh_po units and their two dummies, with R_FAST's unit in the middle of R_SLOW's; the op-amp rows with the input pair and the mirror each as an ABBA or BAAB quad between dummies; the reset and range switches; and the compensation capacitor at the lower right. The core covers 111,562.5 um². In the run above, `signoff run signoff/integrator.toml` read no DRC violation, an LVS match of 134 devices and 10 ports, 6936 fF of extracted wiring capacitance, a core phase margin of 77.5 to 88.8 degrees (the core_ac bench at the three corners), and caught the planted fault sum_strap_via_missing by LVS (port SUM lacks one res_xhigh_po end); these figures are from that run's report.json. The plot is drawn from the GDS by `doc/plot_layout.py` with KLayout's Python module. The GDS itself is built by `make gds` and never committed.
 
 ## Use
 
@@ -66,4 +97,4 @@ Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), 
 
 ## Run times
 
-Each conversion bench runs one zero and one signal conversion on one core. In the `make check` run of 2026-12-24 in a fresh clone on 8 cores, conv_p350 took 324 s at tt, 307 s at ss_cold and 317 s at ff_hot, and the other conversion benches 212 to 346 s. That misses the plan's budget of 5 minutes at ss_cold by 7 s, with eight benches sharing the machine. The whole `.ci/run`, with 19 conversion runs, the supply run, the block benches and the planted fault, took 14.9 minutes of wall time (93 minutes of CPU time), against an aim of 30 minutes.
+From the run above. Each conversion bench runs one zero and one signal conversion on one core. conv_p350 took 380 s at tt, 357 s at ss_cold and 347 s at ff_hot, and the other conversion benches 236 to 363 s, so a fast result at ss_cold misses the plan's budget of 5 minutes by 57 s (`signoff/pending`, conversion_cpu_time). Each calibration run took 1603 to 1632 s, against signoff's 30-minute time-out for one run. The whole `.ci/run` took 42.9 minutes of wall time, against an aim of 30, with about 243 minutes of simulation summed over the runs: the five calibration runs started 13 to 16 minutes in and set the end of the run.

@@ -62,7 +62,7 @@ A rising edge of START with CAL at 1 runs a calibration of four fast-range conve
 | forced REFP | VCM for 256 clocks | REFP, then REFN, whatever the comparator says | magnitude P |
 | forced REFN | VCM for 256 clocks | REFN, then REFP | magnitude N |
 
-The slope error is e = M256 − M128 − 2048 sixteenths, in which every fixed term cancels and the op-amp offset and the REFP and REFN path difference remain. Twice the lag constant is P + N, the two zero conversions forced to opposite polarities. One forced zero conversion starts on the wrong side of the comparator threshold, so its T3 may run to 112 clocks. A calibration in which a phase reached its limit, or whose figures fall outside ±2047 (e) or ±511 (2k) sixteenths, keeps the values held before it. RST_N restores the typical defaults, e = 4 and 2k = −2, and never starts a calibration. DONE does not rise for a calibration, and a START that arrives during one is served when it ends, with the RANGE it came with. A calibration takes about 1530 clocks (467 us).
+The slope error is e = M256 − M128 − 2048 sixteenths, in which every fixed term cancels and the op-amp offset and the REFP and REFN path difference remain. Twice the lag constant is P + N, the two zero conversions forced to opposite polarities. One forced zero conversion starts on the wrong side of the comparator threshold, so its T3 may run to 112 clocks. A calibration in which a phase reached its limit, or whose figures fall outside ±2047 (e) or ±511 (2k) sixteenths, keeps the values held before it. RST_N restores the typical defaults, e = 4 and 2k = −2, and never starts a calibration. DONE does not rise for a calibration, and a START that arrives during one is served when it ends, with the RANGE it came with. A calibration takes about 1470 clocks (450 us) at tt.
 
 ## Blocks
 

@@ -46,7 +46,7 @@ Inside a `let`, ngspice reads `>` as output redirection, so the first conversion
 
 T3 read 25 to 38 clocks in the first conversion benches, against at most about 26 expected from an overshoot of up to one and a half counts, so each magnitude was about half a count too large. The constant cancelled when the zero and signal conversions shared a polarity (-0.3 V read -0.5 count at tt) and doubled when they did not (+0.02 V read -0.99 and +0.35 V read -0.875 at tt). The waveform of a +0.02 V conversion at tt showed two causes. When the REFP path opened at the end of the zero conversion's T2, nothing held DRIVE, which was kicked to 1.77 V; the floating outer end of R_FAST (about 50 fF) followed, and its charge moved INT 0.55 mV beyond its ramp after the count had stopped. After REFN opened at the end of the signal's T2, DRIVE went to 0.08 V and INT moved about 0.85 mV. That charge always continues the deintegration. The second cause is R_SLOW itself, a 16-section ladder of about 0.4 pF in the kit's model, whose output lags by R·C/6, about 3.5 clocks at tt, so every T3 runs long by a fixed amount.
 
-The controller now returns DRIVE to VCM through the matrix whenever no drive phase runs, keeps the selected range resistor connected to SUM from the end of reset to the end of the conversion, and moves the fast range from R_FAST to R_SLOW only in a two-clock settle phase with DRIVE at VCM. The drive_release bench measures the charge that still reaches C_INT after a drive phase ends. The lag is measured by the calibration's two forced zero conversions and subtracted by the controller. Figures after the fix are in the README's results table, from the extracted core.
+The controller now returns DRIVE to VCM through the matrix whenever no drive phase runs, keeps the selected range resistor connected to SUM from the end of reset to the end of the conversion, and moves the fast range from R_FAST to R_SLOW only in a two-clock settle phase with DRIVE at VCM. The drive_release bench measures the charge that still reaches C_INT after a drive phase ends. The lag is measured by the calibration's two forced zero conversions and subtracted by the controller, with the typical value of the calibration bench at tt (2k = -2 sixteenths, and a slope error of 4 sixteenths) as the default after RST_N. In the fresh-clone CI run of 2026-12-25, on the extracted core and without a calibration run, -0.3, +0.02 and +0.35 V read +0.06, +0.01 and -0.06 counts at tt and at most 0.13 counts at any corner, and drive_release read -0.016 counts for each polarity.
 
 ## Integrator read at the end of T1
 
@@ -67,3 +67,9 @@ The comparator alone decides on integration error within about ±100 uV of its t
 ## Conversion bench CPU time
 
 The plan allows 5 minutes of one core for a fast result at ss_cold. With a 10 ns step limit the conversion benches took 343 to 368 s each in the first `make check` run (8 benches at a time on 8 cores). Three variants of conv_p350 at ss_cold were run outside CI, three at a time: a 20 ns step limit (297 s, the same code), XSPICE's trtol raised from 1 to 2 (271 s, the same code), and both (258 s, one T3 clock more). The benches now use the 20 ns step limit, and the next `make check` run gave the same codes with conv_p350 at 307 s at ss_cold (324 s at tt), still 7 s over the budget with eight benches sharing the machine. Raising trtol was not taken, because at 7 it made Icarus report time reversals, which void a run.
+
+With the drawn core extracted, the fresh-clone CI run of 2026-12-25 measured conv_p350 at 357 s at ss_cold and 380 s at tt, 50 to 60 s more than on the schematic, because the extracted integrator adds 271 wiring capacitors and their nodes. No further attempt has been made, and the row stays in `signoff/pending`.
+
+## Calibration bench length
+
+The plan counted a calibration bench at about twice a conversion bench. The bench runs the calibration (four conversions, about 1470 clocks at tt) and then two results (about 1700 clocks), with a wait between them, about 3400 clocks in all against about 870 for a conversion bench, so it takes four times as long: 1331 s alone at tt (`signoff sim signoff/taper_slope.toml calibration --corner tt`, outside CI) and 1603 to 1632 s for each of the five mismatch samples in the fresh-clone CI run of 2026-12-25, close to signoff's 30-minute time-out for one run. Those five runs also set the end of that CI run, 42.9 minutes against the aim of 30 (`signoff/pending`, ci_wall_time).
