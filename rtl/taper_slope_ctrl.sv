@@ -94,6 +94,8 @@ module taper_slope_ctrl (
   logic queued;
   logic queued_range;
   logic queued_cal;
+  logic request_cal;
+  logic request_slow;
 
   logic start_meta;
   logic start_sync;
@@ -172,6 +174,10 @@ module taper_slope_ctrl (
   end
 
   assign start_edge = start_sync && !start_previous;
+
+  // the request served from IDLE: a queued one first, else the pins; a calibration is always fast
+  assign request_cal = queued ? queued_cal : mode_sync[1];
+  assign request_slow = !request_cal && (queued ? queued_range : mode_sync[0]);
 
   // phase limits
   assign calibrating = step != ZERO && step != SIGNAL;
@@ -265,23 +271,13 @@ module taper_slope_ctrl (
       case (state)
         IDLE: begin
           if (start_edge || queued) begin
-            if (queued) begin
-              range_slow <= queued_cal ? 1'b0 : queued_range;
-              fast_closed <= queued_cal || !queued_range;
-              slow_closed <= !queued_cal && queued_range;
-              if (queued_cal)
-                step <= CAL_FULL;
-              else
-                step <= ZERO;
-            end else begin
-              range_slow <= mode_sync[1] ? 1'b0 : mode_sync[0];
-              fast_closed <= mode_sync[1] || !mode_sync[0];
-              slow_closed <= !mode_sync[1] && mode_sync[0];
-              if (mode_sync[1])
-                step <= CAL_FULL;
-              else
-                step <= ZERO;
-            end
+            range_slow <= request_slow;
+            fast_closed <= !request_slow;
+            slow_closed <= request_slow;
+            if (request_cal)
+              step <= CAL_FULL;
+            else
+              step <= ZERO;
             queued <= 1'b0;
             limit_hit <= 1'b0;
             calibration_failed <= 1'b0;
