@@ -36,7 +36,7 @@ The datasheet (`doc/datasheet.md`) gives the phases of a conversion and of the c
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` in a fresh clone of commit f9feaff on 2026-12-25, 04:14 to 04:57 UTC, on 8 cores, which ended SIGNOFF PASS for `signoff/integrator.toml` and SIGNOFF OPEN for `signoff/taper_slope.toml` (only the rows and parts in `signoff/pending` open). In every bench that holds the integrator core (the conversion, calibration, drive_release, opamp_ac, noise, reset_settling and supply benches), the core is the netlist that the same run extracted from the drawn layout; the bias, comparator and switch matrix are their schematics with the kit's devices. The `netlist` column of the run's `values.csv` reads "schematic" for every row, while the run's `cells.spice` holds the extracted integrator with 271 extracted wiring capacitors, and signoff's notes name only the bias, comparator and switch matrix as simulated without a layout; both files and the run's report.json were read for this table. Margin is the distance from the worst figure to the nearer limit.
+Every figure below comes from one run: `.ci/run` in a fresh clone of commit 753141f on 2026-12-25, 05:16 to 06:02 UTC, on 8 cores, which ended SIGNOFF PASS for `signoff/integrator.toml` and SIGNOFF OPEN for `signoff/taper_slope.toml` (only the rows and parts in `signoff/pending` open). In every bench that holds the integrator core (the conversion, calibration, drive_release, opamp_ac, noise, reset_settling and supply benches), the core is the netlist that the same run extracted from the drawn layout; the bias, comparator and switch matrix are their schematics with the kit's devices. The `netlist` column of the run's `values.csv` reads "schematic" for every row, while the run's `cells.spice` holds the extracted integrator with 271 extracted wiring capacitors, and signoff's notes name only the bias, comparator and switch matrix as simulated without a layout; both files and the run's report.json were read for this table. An earlier run of commit f9feaff the same day (04:14 to 04:57 UTC), before the controller's request logic and the calibration bench's fixture were tidied, printed the same value for every row and sample. Margin is the distance from the worst figure to the nearer limit.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -97,4 +97,4 @@ Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), 
 
 ## Run times
 
-From the run above. Each conversion bench runs one zero and one signal conversion on one core. conv_p350 took 380 s at tt, 357 s at ss_cold and 347 s at ff_hot, and the other conversion benches 236 to 363 s, so a fast result at ss_cold misses the plan's budget of 5 minutes by 57 s (`signoff/pending`, conversion_cpu_time). Each calibration run took 1603 to 1632 s, against signoff's 30-minute time-out for one run. The whole `.ci/run` took 42.9 minutes of wall time, against an aim of 30, with about 243 minutes of simulation summed over the runs: the five calibration runs started 13 to 16 minutes in and set the end of the run.
+From the run above. Each conversion bench runs one zero and one signal conversion on one core. conv_p350 took 394 s at tt, 383 s at ss_cold and 404 s at ff_hot, and the conversion runs as a whole 279 to 411 s, so a fast result at ss_cold misses the plan's budget of 5 minutes by 83 s (`signoff/pending`, conversion_cpu_time; the earlier run of f9feaff measured 357 s). Each calibration run took 1647 to 1682 s, against signoff's 30-minute time-out for one run. The whole `.ci/run` took 45.6 minutes of wall time (42.9 in the earlier run), against an aim of 30, with about 261 minutes of simulation summed over the runs: the five calibration runs started 15 to 18 minutes in and set the end of the run.
