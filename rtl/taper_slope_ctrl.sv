@@ -39,7 +39,7 @@ module taper_slope_ctrl (
 
   // values from the calibration bench at tt on the extracted core, restored by RST_N
   localparam logic signed [11:0] SLOPE_ERROR_DEFAULT = 12'sd4;
-  localparam logic signed [9:0] LAG_DEFAULT = -10'sd2;
+  localparam logic signed [9:0] LAG_DEFAULT = -10'sd1;
 
   localparam logic signed [21:0] CODE_MAX = 22'sd524287;
   localparam logic signed [21:0] CODE_MIN = -22'sd524288;
@@ -201,23 +201,25 @@ module taper_slope_ctrl (
   // seen at a rising edge opens the path on the falling edge that follows
   assign crossed = CMP != polarity;
 
-  // magnitude in sixteenths of a count, with the mean overshoot of the last quantiser added back
+  // magnitude in 32nds of a count, with the mean overshoot of the last quantiser added back.
+  // T3 closes on a rising edge and opens on a falling one, so it runs half a clock short of its
+  // count and a fast magnitude gets one and a half sixteenths back.
   assign deintegrate_value = $signed({9'd0, deintegrate_count});
   assign residue_value = $signed({15'd0, residue_count});
 
   always_comb begin
     if (range_slow)
-      magnitude = 22'sd16 * (deintegrate_value - 22'sd1);
+      magnitude = 22'sd32 * (deintegrate_value - 22'sd1);
     else
-      magnitude = 22'sd16 * deintegrate_value - residue_value + 22'sd1;
+      magnitude = 22'sd32 * deintegrate_value - 22'sd2 * residue_value + 22'sd3;
   end
 
   // lag is twice the fast constant in sixteenths. The R_SLOW delay that lengthens the fast T3
   // lengthens the slow T2 instead, so the slow constant is -16 times the fast one in its own counts.
   assign lag_wide = $signed({{13{lag[9]}}, lag});
   assign slope_wide = $signed({{2{slope_error[11]}}, slope_error});
-  assign lag_corrected = range_slow ? $signed({magnitude, 1'b0}) + $signed({lag_wide[18:0], 4'd0})
-                                    : $signed({magnitude, 1'b0}) - lag_wide;
+  assign lag_corrected = range_slow ? $signed({magnitude[21], magnitude}) + $signed({lag_wide[18:0], 4'd0})
+                                    : $signed({magnitude[21], magnitude}) - lag_wide;
   // REFP magnitudes shrink and REFN magnitudes grow by half the ratio each, which keeps the gain at VREF
   assign slope_factor = polarity ? 14'sd4096 - slope_wide : 14'sd4096 + slope_wide;
   assign product = $signed({{14{lag_corrected[22]}}, lag_corrected}) * $signed({{23{slope_factor[13]}}, slope_factor});
@@ -226,9 +228,9 @@ module taper_slope_ctrl (
 
   assign difference = conversion_result - zero_result;
 
-  // calibration results
-  assign slope_measured = full_magnitude - magnitude - SLOPE_NOMINAL;
-  assign lag_measured = refp_magnitude + magnitude;
+  // calibration results in sixteenths; both sums of two fast magnitudes are even in 32nds
+  assign slope_measured = ((full_magnitude - magnitude) >>> 1) - SLOPE_NOMINAL;
+  assign lag_measured = (refp_magnitude + magnitude) >>> 1;
 
   // sequencer
   always_ff @(negedge CLK or negedge RST_N) begin

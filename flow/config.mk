@@ -1,0 +1,21 @@
+export DESIGN_NAME = taper_slope_ctrl
+export DESIGN_NICKNAME = taper_slope
+export PLATFORM = sky130hd
+
+export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/taper_slope_ctrl.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# corners
+export CELL_LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(CELL_LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(CELL_LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export DIE_AREA = 0 0 225 225
+export CORE_AREA = 5.52 5.44 219.42 220.32
+export PLACE_DENSITY = 0.60

@@ -73,3 +73,8 @@ With the drawn core extracted, the fresh-clone CI run of commit f9feaff on 2026-
 ## Calibration bench length
 
 The plan counted a calibration bench at about twice a conversion bench. The bench runs the calibration (four conversions, about 1470 clocks at tt) and then two results (about 1700 clocks), with a wait between them, about 3400 clocks in all against about 870 for a conversion bench, so it takes four times as long: 1331 s alone at tt (`signoff sim signoff/taper_slope.toml calibration --corner tt`, outside CI) and 1603 to 1632 s for each of the five mismatch samples in the fresh-clone CI run of 2026-12-25, close to signoff's 30-minute time-out for one run. Those five runs also set the end of that CI run, 42.9 minutes against the aim of 30 (`signoff/pending`, ci_wall_time), because they started about 13 minutes in. One attempt: the calibration bench was listed first among the benches of the sign-off configuration, and a fresh-clone CI run of that commit (79dc398) still started the conversion runs first and the calibration runs only after them; it was stopped after about 5 minutes, and the order was put back. signoff appears to start runs in the order of the rows, and the calibration row is one of the project's, which follow the locked rows of the included limits file.
+
+## Fast magnitude half a sixteenth low
+
+The controller's own testbench found that the mean lag stored by a calibration was one unit too negative (-3.56 against -2.60 for a comparator lag of 1.3 clocks, averaged over 16 crossing phases). T3 closes on a rising edge and opens on a falling edge, so it runs half a clock short of its count, and the mean overshoot to add back to a fast magnitude is one and a half sixteenths, not one. Every fast magnitude read half a sixteenth low. Fast results did not suffer, because the calibration's forced zero conversions measured the same bias and took it out again, but the slow range, which receives the measured lag times sixteen, lost half a slow count (3 uV) in every magnitude, a step of 6.1 uV at zero when the zero and signal conversions differ in polarity. The controller now forms magnitudes in 32nds of a count, with 3 added to the fast one, and halves the two calibration sums. The default lag after RST_N became -1, the calibration bench's typical value under the new arithmetic, so every fast result keeps the code it had (the fast magnitude and the lag both moved by one unit in 32nds).
+
