@@ -60,6 +60,24 @@ crossings:
 build/crossings/%/spec/table.md:
 	$(SIGNOFF) sim $(CROSSINGS) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 --out build/crossings/$*
 
+# the behavioural model by hand, on the block runs of one model bench at CORNER; plots go under build/model
+CORNER ?= tt
+MODEL_BLOCKS = build/model/spec/model/$(CORNER)/blocks.json
+
+.PHONY: model nmrr
+
+$(MODEL_BLOCKS): build/gds/integrator.gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/model
+
+build/gds/integrator.gds:
+	$(MAKE) gds
+
+model: $(MODEL_BLOCKS)
+	$(PYTHON) -m model --blocks $(MODEL_BLOCKS) --plots build/model/plots $(ARGS)
+
+nmrr: $(MODEL_BLOCKS)
+	$(PYTHON) -m model --blocks $(MODEL_BLOCKS) --plots build/model/plots --nmrr $(ARGS)
+
 test:
 	$(PYTHON) -m pytest -q tests
 

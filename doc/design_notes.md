@@ -78,3 +78,10 @@ The plan counted a calibration bench at about twice a conversion bench. The benc
 
 The controller's own testbench found that the mean lag stored by a calibration was one unit too negative (-3.56 against -2.60 for a comparator lag of 1.3 clocks, averaged over 16 crossing phases). T3 closes on a rising edge and opens on a falling edge, so it runs half a clock short of its count, and the mean overshoot to add back to a fast magnitude is one and a half sixteenths, not one. Every fast magnitude read half a sixteenth low. Fast results did not suffer, because the calibration's forced zero conversions measured the same bias and took it out again, but the slow range, which receives the measured lag times sixteen, lost half a slow count (3 uV) in every magnitude, a step of 6.1 uV at zero when the zero and signal conversions differ in polarity. The controller now forms magnitudes in 32nds of a count, with 3 added to the fast one, and halves the two calibration sums. The default lag after RST_N became -1, the calibration bench's typical value under the new arithmetic, so every fast result keeps the code it had (the fast magnitude and the lag both moved by one unit in 32nds).
 
+## Reset T-switch middle node
+
+The plan's model fault was a reset T-switch whose middle node is left unclamped, so that its leakage into SUM follows INT and bends the slow-range INL. A DC run of the core with SUM and INT held by sources (`benches/model/core_dc.sp` at ff_hot, schematic core) read -1.9695 pA into SUM at every INT from 0.35 to 1.45 V, and -1.9695 pA again, within 0.4 fA, with the clamp's gates swapped so that the middle node floats. At 70 C the leakage is the junctions' at SUM, and the off switches, whose gates sit 0.9 V beyond their sources, pass femtoamps whatever their middle node does. The fault therefore cannot move a figure of the model, and the design was not weakened to make it. The planted model fault is instead the input transmission gate's pfet with its gate on VDDA, which leaves the input path to its nfet alone at the top of the fast range.
+
+## Clipped integrator in the model
+
+The model integrates each phase in two vectorised passes, finite gain and leakage evaluated on the first pass's trajectory. Once the op-amp clips, SUM follows C_INT and the input current falls with it, a feedback that two passes over a 20 ms T1 cannot follow, and a slow -45 mV input at a 1.1 ms RC read -818 counts without OVER. A phase whose INT reaches the op-amp's swing is now stepped one point at a time, and the model's test of clipped inputs from -60 to +45 mV reads OVER for every one.
