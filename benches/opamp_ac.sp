@@ -54,6 +54,7 @@ let open_loop = v(int) / input_difference
 let loop_gain = v(sum) / input_difference
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
+wrdata loop_gain.dat loop_db loop_phase
 let open_loop_db = db(open_loop)
 let gain_db = -1e30
 let ugf_hz = -1e30
