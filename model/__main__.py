@@ -45,6 +45,7 @@ def print_parameters(parameters, converter):
     figure("offset_mv", parameters.offset * 1e3)
     figure("gain_db", 20 * math.log10(parameters.gain))
     figure("comparator_offset_uv", parameters.comparator_offset * 1e6)
+    figure("loop_bandwidth_mhz", parameters.bandwidth / 1e6)
     figure("rc_fast_us", parameters.time_constant("fast") * 1e6)
     figure("rc_slow_ms", parameters.time_constant("slow") * 1e3)
     figure("swing_low_v", parameters.swing[0])
@@ -73,6 +74,8 @@ def model_bench():
     phases = np.arange(NMRR_PHASES) * 2 * math.pi / NMRR_PHASES
     figure("nmrr_db", sweeps.rejection(converter, frequencies, phases).value)
     figure("full_scale_overs", sweeps.full_scale_overs(converter))
+    for range_ in ("fast", "slow"):
+        figure(f"swing_{range_}_mv", sweeps.full_scale_swing(converter, range_) * 1e3)
 
     # comparator noise alone, over seeded 20 ms records of a zero input
     noisy = Converter(parameters, noise_seed=NOISE_SEED, calibration=converter.calibration)

@@ -81,3 +81,10 @@ def full_scale_overs(converter):
         _, over = converter.result("slow", constant(VCM + level))
         overs += int(over)
     return overs
+
+
+def full_scale_swing(converter, range_):
+    """Largest INT excursion from VCM at the end of T1, over both full-scale inputs."""
+    t1_clocks = T1_SLOW_CLOCKS if range_ == "slow" else T1_FAST_CLOCKS
+    return max(abs(converter.conversion(range_, "vin", t1_clocks, vin=constant(VCM + level)).vint_t1)
+               for level in (FULL_SCALE[range_], -FULL_SCALE[range_]))
