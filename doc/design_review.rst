@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The res_xhigh_po temperature coefficient is -1470 - 0.5·rs ppm/K, not -1470. At ff_hot the old RC fell below the floors of 62.5 us (fast) and 1 ms (slow), and ngspice drops the coefficient.
      - serious
      - C_INT = 100 pF and R_FAST = 1.0 MΩ (nominal RC 100 us, 67.7 us at ff_hot with the coefficient applied by hand).
-     - Not built yet: the model's block runs and its coefficient test, and the datasheet's RC table at 0 and 70 C. Listed in signoff/pending under ``model``. The opamp_ac bench prints rc_fast_us at each corner without the coefficient.
+     - The model bench prints rc_fast_us and rc_slow_ms at every corner from its block runs on the extracted core, with the coefficient applied by hand; tests/test_model.py checks the coefficient against known values (-2320 ppm/K at rs = 1700 Ω/sq) and its use in RC; the datasheet tabulates RC and swing at 0 and 70 C from the model bench. The opamp_ac bench prints rc_fast_us without the coefficient.
    * - 2
      - With RESET open, C_INT is open at DC, so opamp_ac and noise had no operating point and the op-amp sat on a rail.
      - serious
@@ -31,17 +31,17 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A slow -35 mV input at ff_hot clipped the op-amp during T1 and was read as in range under the old 5120 limit.
      - serious
      - T2 limits of 288 and 4608 counts, inside the linear swing at the smallest RC.
-     - The -0.5 V transistor run at ff_hot, outside CI (conv_m500): OVER set, T2 at its 288-count limit, INT 525 mV from VCM at the end of T1 and CODE saturated. The logic bench case at the T2 limit and the model test of a clipped integrator are not built yet (signoff/pending).
+     - The -0.5 V transistor run at ff_hot, outside CI (conv_m500): OVER set, T2 at its 288-count limit, INT 525 mV from VCM at the end of T1 and CODE saturated. The logic bench's cases at both T2 limits (288 and 4800, and one count below), and tests/test_model.py::test_clipped_integrator_reaches_the_limit, where slow inputs from -60 to +45 mV that clip the op-amp at a 1.1 ms RC all read OVER.
    * - 5
      - A 32-clock T3 limit was too short for an overshoot of 1.5 counts plus the lag of R_SLOW.
      - serious
      - CMP registered on falling edges, T3 limit 48 clocks.
-     - The conv benches print t3_clocks. The logic bench (not built yet) is to cover T3 counts up to 48.
+     - The conv benches print t3_clocks. The logic bench runs T3 counts of 46 and 48, T3 at its limit of 48 at both ends, and the forced calibration steps' limit of 112.
    * - 6
      - Each resistor's distributed capacitance adds a constant to the magnitude of every count, which cancels only when the signal and the zero conversion share a polarity.
      - serious with 0.69 um units, minor with 0.35 um
      - 0.35 um units, C_INT = 100 pF, and the lag carried in the model.
-     - The fast_error rows at -0.3 V and +0.35 V. The model's INL sweep is not built yet.
+     - The fast_error rows at -0.3 V and +0.35 V, and the model's INL sweeps (fast_inl and slow_inl), whose edge charges come from the drive_step block run of each range resistor on the extracted core.
    * - 7
      - DRIVE floated at VIN through the dead time with R_FAST connected, integrating its own capacitance.
      - minor
@@ -71,17 +71,17 @@ The plan was reviewed before design work by reading the requirements and the pla
      - Op-amp offset moves SUM to VCM + Vos, so T2 sees 0.4 V + Vos for one polarity and 0.4 V - Vos for the other. Zero subtraction removes the offset but not this gain difference. At +0.35 V a 2 mV offset costs about 1.1 fast counts, and in the slow range it bends the transfer by about 20 counts at zero. The mismatch row converts only +0.02 V, where the term is tiny.
      - serious
      - The op-amp offset read -0.85 to +2.05 mV over ten mismatch samples of opamp_ac (sigma 0.91 mV). The calibration of finding 17 now measures the slope ratio and the controller corrects it. A project row, fast_error_mismatch_p350, converts +0.35 V on five mismatch samples without a calibration.
-     - calibration_symmetry and fast_error_mismatch_p350 in signoff/taper_slope.toml. The model's INL with op-amp offsets is not built yet (signoff/pending, ``model``).
+     - calibration_symmetry and fast_error_mismatch_p350 in signoff/taper_slope.toml, and slow_inl_mismatch, the model's slow-range INL with the offsets of five mismatch samples.
    * - 13
      - The slow T2 limit of 4608 counts left 512 counts for all offsets. A 3 mV op-amp offset with VIN = VCM - 25 mV needs 4622 counts, so a legal input reported OVER.
      - serious
      - The slow T2 limit is 4800 counts, which leaves 704 counts (4.3 mV at the input) above full scale. At the smallest RC (ff, 70 C, 113 uV a count) 4800 counts keep the integrator within 0.54 V of VCM, inside the op-amp's 0.35 to 1.45 V, so an input that clips during T1 still reaches the limit.
-     - The controller's limit. The model's test of both full-scale ends with the worst offsets is not built yet (signoff/pending, ``model``).
+     - The controller's limit, and the rows slow_full_scale_not_over (every corner) and slow_full_scale_not_over_mismatch (five mismatch samples), in which the model converts +25 mV and -25 mV with the run's own op-amp and comparator offsets and counts the results that read OVER.
    * - 14
      - No planned bench loads the extracted core, so a layout that adds capacitance at SUM or couples INT to SUM would pass every locked row on the schematic.
      - serious
      - The layout, when drawn, is listed under the integrator's ``layout`` key so that conv_*, opamp_ac, noise and the model's block runs simulate the netlist extracted in the same run, and fail when it is missing.
-     - Not built yet (signoff/pending, ``layout``).
+     - The integrator's ``layout`` key in signoff/taper_slope.toml, so every conversion, calibration, opamp_ac, noise and supply run and the model's and agreement's block runs simulate the core extracted in the same CI run.
    * - 15
      - A 16-clock reset can leave charge after an over-range, and START may follow DONE at once. With a reset switch of 7 kOhm, 0.6 V on C_INT decays only 6.3 time constants and leaves about 21 slow counts in the next zero conversion.
      - serious
@@ -96,12 +96,12 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The op-amp offset (0.41 to 0.71 mV over the corners, sigma about 0.9 mV) makes the REFP and REFN slopes unequal, which bends the slow range at zero by Vos/0.4 V of full scale (44 uV at ff_hot before mismatch). Supersedes the open part of finding 12.
      - serious
      - A calibration on the CAL pin measures the slope ratio, and the controller scales every magnitude deintegrated through REFP, to 1/4096.
-     - calibration_symmetry (the calibration bench, five mismatch samples at tt). The model's INL with mismatch offsets is not built yet (signoff/pending, ``model``).
+     - calibration_symmetry (the calibration bench, five mismatch samples at tt), and slow_inl_mismatch, the model's slow-range INL after its own calibration with the offsets of five mismatch samples.
    * - 18
      - A slope ratio taken as one REFN-against-REFP conversion less a zero conversion loses half of the offset term (1772 ppm low at Vos = 0.71 mV, about 22 uV of slow INL).
      - serious
      - Two REFN-against-REFP conversions with T1 of 256 and 128 clocks, whose difference cancels every fixed term and keeps Vos.
-     - The calibration bench. The logic bench's known-answer case for the arithmetic is not built yet (signoff/pending, ``logic``).
+     - The calibration bench, and the logic bench's calibration cases on a known slope ratio of 1.01 and known comparator lags, which compare the stored slope error and lag with the bench's own arithmetic.
    * - 19
      - The same ratio also holds the difference of the REFP and REFN path resistances over R_FAST (up to 900 ppm under the 0.9 kOhm rule), which the slow range sees sixteen times less, so a bench that compares the ratio with the op-amp offset alone could not tell a good calibration from a bad one.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - R_SLOW is a 16-section ladder of about 0.4 pF in the kit's model, whose output lags by R·C/6 (3.5 clocks at tt, 4 to 5 at ss_cold). Each magnitude gains a constant k, which doubles when the zero and signal conversions differ in polarity (0.44 fast count, and a step of 42 to 60 uV at zero in the slow range).
      - serious
      - Two zero conversions with their polarity forced each way give 2k, and the controller subtracts k from every magnitude.
-     - The calibration bench and the fast_error rows. The model's lag from a block run of R_SLOW's step response is not built yet (signoff/pending, ``model``).
+     - The calibration bench and the fast_error rows, and the model, whose edge charges and lag come from the drive_step block run of each range resistor's pulse response on the extracted core.
    * - 21
      - A calibration at reset would run first in every whole-circuit bench, about 850 clocks more, and take each past the 5-minute budget and CI past 30 minutes.
      - serious
@@ -121,4 +121,4 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A START soon after reset would be lost while a calibration runs, or answered with the calibration's own code (about +4100 sixteenths), which reads as a full-scale result.
      - serious
      - DONE rises only for a result, and a START that arrives during the calibration is served after it.
-     - The calibration bench asserts its second START during the calibration and reads both results. The logic bench cases are not built yet (signoff/pending, ``logic``).
+     - The calibration bench asserts its second START during the calibration and reads both results. The logic bench checks a START during a result and during a calibration, and that DONE rises only for results.

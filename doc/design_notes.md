@@ -68,11 +68,13 @@ The comparator alone decides on integration error within about ±100 uV of its t
 
 The plan allows 5 minutes of one core for a fast result at ss_cold. With a 10 ns step limit the conversion benches took 343 to 368 s each in the first `make check` run (8 benches at a time on 8 cores). Three variants of conv_p350 at ss_cold were run outside CI, three at a time: a 20 ns step limit (297 s, the same code), XSPICE's trtol raised from 1 to 2 (271 s, the same code), and both (258 s, one T3 clock more). The benches now use the 20 ns step limit, and the next `make check` run gave the same codes with conv_p350 at 307 s at ss_cold (324 s at tt), still 7 s over the budget with eight benches sharing the machine. Raising trtol was not taken, because at 7 it made Icarus report time reversals, which void a run.
 
-With the drawn core extracted, the fresh-clone CI run of commit f9feaff on 2026-12-25 measured conv_p350 at 357 s at ss_cold and 380 s at tt, 50 to 60 s more than on the schematic, because the extracted integrator adds 271 wiring capacitors and their nodes; the run of commit 753141f the same day measured 383 s and 394 s with the same codes. No further attempt has been made, and the row stays in `signoff/pending`.
+With the drawn core extracted, the fresh-clone CI run of commit f9feaff on 2026-12-25 measured conv_p350 at 357 s at ss_cold and 380 s at tt, 50 to 60 s more than on the schematic, because the extracted integrator adds 271 wiring capacitors and their nodes; the run of commit 753141f the same day measured 383 s and 394 s with the same codes. The runs of commits 4491f74 and bda1986 later that day measured 310 and 326 s at ss_cold with the same codes, on a machine running other benches beside them. No further attempt has been made, and the row stays in `signoff/pending`.
 
 ## Calibration bench length
 
 The plan counted a calibration bench at about twice a conversion bench. The bench runs the calibration (four conversions, about 1470 clocks at tt) and then two results (about 1700 clocks), with a wait between them, about 3400 clocks in all against about 870 for a conversion bench, so it takes four times as long: 1331 s alone at tt (`signoff sim signoff/taper_slope.toml calibration --corner tt`, outside CI) and 1603 to 1632 s for each of the five mismatch samples in the fresh-clone CI run of 2026-12-25, close to signoff's 30-minute time-out for one run. Those five runs also set the end of that CI run, 42.9 minutes against the aim of 30 (`signoff/pending`, ci_wall_time), because they started about 13 minutes in. One attempt: the calibration bench was listed first among the benches of the sign-off configuration, and a fresh-clone CI run of that commit (79dc398) still started the conversion runs first and the calibration runs only after them; it was stopped after about 5 minutes, and the order was put back. signoff appears to start runs in the order of the rows, and the calibration row is one of the project's, which follow the locked rows of the included limits file.
+
+In the fresh-clone CI run of commit 4491f74, which added the model, agreement, controller and flow benches, the calibration runs took 1163 to 1201 s, started 15.6 to 16.6 minutes in, and the whole run took 42.1 minutes. Attempt 2: the calibration row was moved ahead of every other project row. In the run of commit bda1986 the calibration runs started 9 to 15 minutes in, but the run took 43.1 minutes, because the machine was never idle. Its runs add up to 260 minutes of simulation (each calibration run 21 to 22 minutes, each agreement run 8.5, each conversion run 4 to 5.5), which is 32.5 minutes of all 8 cores before the planted faults (6.1 minutes more) and the layout's sign-off. The aim of 30 minutes therefore needs shorter benches or more cores, not another order, and the row stays in `signoff/pending`.
 
 ## Fast magnitude half a sixteenth low
 
