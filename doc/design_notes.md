@@ -68,7 +68,9 @@ The comparator alone decides on integration error within about ±100 uV of its t
 
 The plan allows 5 minutes of one core for a fast result at ss_cold. With a 10 ns step limit the conversion benches took 343 to 368 s each in the first `make check` run (8 benches at a time on 8 cores). Three variants of conv_p350 at ss_cold were run outside CI, three at a time: a 20 ns step limit (297 s, the same code), XSPICE's trtol raised from 1 to 2 (271 s, the same code), and both (258 s, one T3 clock more). The benches now use the 20 ns step limit, and the next `make check` run gave the same codes with conv_p350 at 307 s at ss_cold (324 s at tt), still 7 s over the budget with eight benches sharing the machine. Raising trtol was not taken, because at 7 it made Icarus report time reversals, which void a run.
 
-With the drawn core extracted, the fresh-clone CI run of commit f9feaff on 2026-12-25 measured conv_p350 at 357 s at ss_cold and 380 s at tt, 50 to 60 s more than on the schematic, because the extracted integrator adds 271 wiring capacitors and their nodes; the run of commit 753141f the same day measured 383 s and 394 s with the same codes. The runs of commits 4491f74 and bda1986 later that day measured 310 and 326 s at ss_cold with the same codes, on a machine running other benches beside them. No further attempt has been made, and the row stays in `signoff/pending`.
+With the drawn core extracted, the fresh-clone CI run of commit f9feaff on 2026-12-25 measured conv_p350 at 357 s at ss_cold and 380 s at tt, 50 to 60 s more than on the schematic, because the extracted integrator adds 271 wiring capacitors and their nodes; the run of commit 753141f the same day measured 383 s and 394 s with the same codes. The runs of commits 4491f74 and bda1986 later that day measured 310 and 326 s at ss_cold with the same codes, on a machine running other benches beside them.
+
+Two more attempts were run on conv_p350 at ss_cold with `signoff sim`, outside CI, three variants at a time on an otherwise idle machine. Attempt 2 raised the step limit: the whole `signoff sim` took 355 s at 20 ns, 356 s at 40 ns with the same code, and 362 s at 80 ns with one T3 clock more, so the limit no longer sets the step count, which the clock edges and the controller's events do. Attempt 3 changed the integration, timed from the deck to the end of its log: the unchanged deck took 424 s in that round, reltol = 2e-3 took 337 s with the same code, and the gear method 490 s with the same code. The unchanged deck's own time thus moved by 20 % between the two rounds, as much as any variant gained. The looser reltol was not taken, because the comparator already decides on the integration error within about ±100 uV of its threshold at the default tolerance, and no bench yet shows its accuracy at 2e-3. The row stays in `signoff/pending`.
 
 ## Calibration bench length
 
