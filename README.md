@@ -116,4 +116,4 @@ Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), 
 
 ## Run times
 
-From the run above. Each conversion bench runs one zero and one signal conversion on one core. conv_p350 took 323 s at tt, 326 s at ss_cold and 314 s at ff_hot, and the conversion runs as a whole 224 to 330 s, so a fast result at ss_cold misses the plan's budget of 5 minutes by 26 s (`signoff/pending`, conversion_cpu_time; the run of 4491f74 measured 310 s). Each calibration run took 1263 to 1322 s, against signoff's 30-minute time-out for one run. A model bench run takes 153 to 174 s, mostly its drive_step block run, and an agreement run 505 to 518 s with its transistor conversion. The flow took 335 s on two threads and the controller's testbenches 16 s. The whole `.ci/run` took 43.1 minutes of wall time (42.1 for 4491f74), against an aim of 30, with 260 minutes of simulation summed over the runs of the converter's sign-off. Those alone fill 8 cores for 32.5 minutes, so the aim cannot be met with these benches on 8 cores however the runs are ordered (`signoff/pending`, ci_wall_time). The planted faults took another 6.1 minutes after the rows.
+From the run above. Each conversion bench runs one zero and one signal conversion on one core. conv_p350 took 323 s at tt, 326 s at ss_cold and 314 s at ff_hot, and the conversion runs as a whole 224 to 330 s, so a fast result at ss_cold misses the plan's budget of 5 minutes by 26 s (`signoff/pending`, conversion_cpu_time; the run of 4491f74 measured 310 s). Each calibration run took 1263 to 1322 s, against signoff's 30-minute time-out for one run. A model bench run takes 153 to 174 s, mostly its drive_step block run, and an agreement run 505 to 518 s with its transistor conversion. The flow took 335 s on two threads and the controller's testbenches 16 s. The whole `.ci/run` took 43.1 minutes of wall time (42.1 for 4491f74), against an aim of 30, with 260 minutes of simulation summed over the runs of the converter's sign-off. Those alone fill 8 cores for 32.5 minutes, so the aim cannot be met with these benches on 8 cores however the runs are ordered (`signoff/pending`, ci_wall_time). The planted faults took another 6.1 minutes after the rows. A third fresh-clone run, of commit bf6237f (09:39 to 10:32 UTC), which changes only documents and one unused import, gave the same value for every row and sample and ended SIGNOFF PASS for both configurations, but every run took about a quarter longer on the same machine (conv_p350 407 s at ss_cold, each calibration run 1560 to 1665 s, 323 minutes of simulation in all), and the whole run 53.0 minutes.
