@@ -1,8 +1,7 @@
 import re
-import subprocess
 from pathlib import Path
 
-from model.blocks import ROOT, environment
+from model.blocks import ROOT, environment, run_ngspice
 from model.converter import Converter
 from model.parameters import VCM
 from model.sweeps import SIXTEENTHS, constant
@@ -14,7 +13,6 @@ INPUT_V = 0.35
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 PRINTED = re.compile(r"^(code_counts|error_counts|over)\s*=\s*(\S+)")
-FAILURE = re.compile(r"\berror\b|unable to open|mismatched|aborted|timestep too small", re.IGNORECASE)
 
 
 class AgreementError(RuntimeError):
@@ -76,16 +74,7 @@ def transistor_counts(env=None, timeout=1800):
     env = env or environment()
     folder = Path(env["SIGNOFF_DIR"])
     deck = transistor_deck(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    log_path = folder / "conversion.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    log = log_path.read_text()
-    if result.returncode != 0:
-        raise AgreementError(f"the transistor conversion exited with {result.returncode}, see {log_path}")
-    failures = [line for line in log.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise AgreementError(f"the transistor conversion: {failures[0].strip()}")
+    log = run_ngspice(deck, "the transistor conversion", timeout)
     printed = {}
     for line in log.splitlines():
         match = PRINTED.match(line.strip())

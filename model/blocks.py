@@ -12,7 +12,9 @@ DECKS = ROOT / "benches" / "model"
 BLOCK_RUNS = ("core_dc", "core_loop", "core_swing", "comparator", "comparator_ac", "drive_step")
 
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$")
-FAILURE = re.compile(r"\berror\b|warning: .*(singular|timestep too small)|aborted|no such|\bfailed\b", re.IGNORECASE)
+# ngspice errors, and the d_cosim messages of a controller that did not load
+FAILURE = re.compile(r"\berror\b|warning: .*singular|timestep too small|aborted|no such|\bfailed\b|unable to open|mismatched",
+                     re.IGNORECASE)
 
 # figures each block run must print, beyond its data files
 EXPECTED = {
@@ -75,19 +77,26 @@ def read_columns(path):
     return data[:, 0], data[:, 1]
 
 
-def run_block(name, env, timeout=1800):
-    folder = Path(env["SIGNOFF_DIR"])
-    deck = write_deck(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    log_path = folder / f"{name}.log"
+def run_ngspice(deck, label, timeout=1800):
+    """Log of a batch run in the deck's folder; a non-zero exit or an error line fails it."""
+    deck = Path(deck)
+    log_path = deck.with_suffix(".log")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=timeout)
     log = log_path.read_text()
     if result.returncode != 0:
-        raise BlockRunError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+        raise BlockRunError(f"{label}: ngspice exited with {result.returncode}, see {log_path}")
     failures = [line for line in log.splitlines() if FAILURE.search(line)]
     if failures:
-        raise BlockRunError(f"{name}: {failures[0].strip()}")
+        raise BlockRunError(f"{label}: {failures[0].strip()}")
+    return log
+
+
+def run_block(name, env, timeout=1800):
+    folder = Path(env["SIGNOFF_DIR"])
+    deck = write_deck(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    log = run_ngspice(deck, name, timeout)
     values = read_echoes(log)
     missing = [figure for figure in EXPECTED[name] if figure not in values]
     if missing:

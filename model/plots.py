@@ -15,22 +15,15 @@ def inl(inputs, outputs, range_, corner, folder):
     outputs = np.asarray(outputs)
     line = outputs[0] + (outputs[-1] - outputs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
     if range_ == "fast":
-        deviation, unit, scale = (outputs - line) / COUNT_V["fast"], "LSB", 1e3
-        label = "input (mV)"
+        deviation, unit = (outputs - line) / COUNT_V["fast"], "LSB"
     else:
-        deviation, unit, scale = (outputs - line) * 1e6, "uV", 1e3
-        label = "input (mV)"
+        deviation, unit = (outputs - line) * 1e6, "uV"
     figure, axes = plt.subplots(figsize=(5, 3))
-    axes.plot(inputs * scale, deviation, marker=".")
-    axes.set_xlabel(label)
+    axes.plot(inputs * 1e3, deviation, marker=".")
+    axes.set_xlabel("input (mV)")
     axes.set_ylabel(f"INL ({unit})")
     axes.set_title(f"{range_} range INL, end-point line, model at {corner}")
-    axes.grid(True)
-    figure.tight_layout()
-    path = Path(folder) / f"inl_{range_}_{corner}.png"
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    return path
+    return save(figure, axes, Path(folder) / f"inl_{range_}_{corner}.png")
 
 
 def nmrr(frequencies, rejection_db, corner, folder):
@@ -39,9 +32,12 @@ def nmrr(frequencies, rejection_db, corner, folder):
     axes.set_xlabel("interferer frequency (Hz)")
     axes.set_ylabel("NMRR (dB)")
     axes.set_title(f"slow range, 10 mV on full scale, model at {corner}")
+    return save(figure, axes, Path(folder) / f"nmrr_{corner}.png")
+
+
+def save(figure, axes, path):
     axes.grid(True)
     figure.tight_layout()
-    path = Path(folder) / f"nmrr_{corner}.png"
     figure.savefig(path, dpi=100)
     plt.close(figure)
     return path
