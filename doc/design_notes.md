@@ -89,3 +89,11 @@ The plan's model fault was a reset T-switch whose middle node is left unclamped,
 ## Clipped integrator in the model
 
 The model integrates each phase in two vectorised passes, finite gain and leakage evaluated on the first pass's trajectory. Once the op-amp clips, SUM follows C_INT and the input current falls with it, a feedback that two passes over a 20 ms T1 cannot follow, and a slow -45 mV input at a 1.1 ms RC read -818 counts without OVER. A phase whose INT reaches the op-amp's swing is now stepped one point at a time, and the model's test of clipped inputs from -60 to +45 mV reads OVER for every one.
+
+## String tests in ngspice control blocks
+
+The first core_dc block run read the same path currents for both ranges (25.0 nA from REFP, which is R_SLOW's), because `if $range eq fast` inside a `foreach` is not a string comparison in ngspice's control language, so both passes took the slow branch. The deck now sets the range switches in two written-out sections.
+
+## An error pattern that matched a figure
+
+The agreement bench first failed its own transistor conversion, because the pattern that looks for ngspice errors in the log matched the printed figure `error_counts`. The pattern now matches the word error alone, and the block runs and the transistor conversion use one runner with one pattern.
