@@ -1,11 +1,16 @@
 IVERILOG ?= iverilog
-PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CONFIG = signoff/taper_slope.toml
 RTL = rtl/taper_slope_cosim.sv rtl/taper_slope_ctrl.sv
 
-.PHONY: build gds layout typ corners test check clean
+# the model, its tests and signoff's command benches run on the pinned packages of the project's venv
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+SYSTEM_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: build venv gds layout typ corners test check clean
 
 build: build/taper_slope_ctrl.vvp
 
@@ -13,25 +18,40 @@ build/taper_slope_ctrl.vvp: $(RTL)
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
+VENV_STAMP = $(VENV)/installed
+
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # magic exits 0 after a script error, so the old GDS is removed first and its absence fails the target
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+GDS = build/gds/integrator.gds
+
 gds:
-	rm -f build/gds/integrator.gds
+	rm -f $(GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl < /dev/null
-	test -s build/gds/integrator.gds
+	test -s $(GDS)
+
+# drawn once for the targets that simulate the extracted core; `make gds` redraws it
+$(GDS): layout/integrator.tcl
+	$(MAKE) gds
 
 layout: gds
 	$(SIGNOFF) run signoff/integrator.toml
 	$(MAKE) corners
 
 # one fast-range conversion of +0.35 V at typical
-typ: build
+typ: build $(GDS)
 	$(SIGNOFF) sim $(CONFIG) conv_p350 --corner tt --samples 0 --out build/typ
 
 # three inputs at every corner, then the seeded mismatch samples at typical
-corners: build
+corners: build $(GDS)
 	$(SIGNOFF) sim $(CONFIG) conv_m300 conv_p020 conv_p350 --corner tt,ss_cold,ff_hot --samples 0 --out build/corners
 	$(SIGNOFF) sim $(CONFIG) conv_p020 conv_p350 --corner tt --samples 5 --out build/mismatch
 
@@ -66,25 +86,22 @@ MODEL_BLOCKS = build/model/spec/model/$(CORNER)/blocks.json
 
 .PHONY: model nmrr
 
-$(MODEL_BLOCKS): build/gds/integrator.gds
+$(MODEL_BLOCKS): $(GDS) $(VENV_STAMP)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/model
 
-build/gds/integrator.gds:
-	$(MAKE) gds
-
-model: $(MODEL_BLOCKS)
+model: $(MODEL_BLOCKS) $(VENV_STAMP)
 	$(PYTHON) -m model --blocks $(MODEL_BLOCKS) --plots build/model/plots $(ARGS)
 
-nmrr: $(MODEL_BLOCKS)
+nmrr: $(MODEL_BLOCKS) $(VENV_STAMP)
 	$(PYTHON) -m model --blocks $(MODEL_BLOCKS) --plots build/model/plots --nmrr $(ARGS)
 
-test:
+test: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, then the pending list; a FAIL or ERROR of any one fails the target
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: build test gds
+check: build test gds $(VENV_STAMP)
 	status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

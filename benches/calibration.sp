@@ -3,36 +3,44 @@ calibration, then fast-range results of +0.35 V and -0.35 V about vcm, controlle
 .include converter.inc
 
 .param vin_delta = 0.35
-.param t_vin_step = {t_start + 2450*tclk}
-.param t_second = {t_start + 2500*tclk}
 .param clocks = 3600
 .param t_stop = {t_start + clocks*tclk}
 
-vin_source vin_pad 0 pwl(0 {vcm_level + vin_delta} {t_vin_step} {vcm_level + vin_delta} {t_vin_step + 100n} {vcm_level - vin_delta})
-
 * CAL comes with the first START, and the second START arrives during the calibration, so it waits
-vstart_source start_pad 0 pwl(0 0 {t_start} 0 {t_start + 1n} {vddd} {t_start + 2*tclk} {vddd} {t_start + 2*tclk + 1n} 0
-+ {t_start + 6*tclk} 0 {t_start + 6*tclk + 1n} {vddd} {t_start + 8*tclk} {vddd} {t_start + 8*tclk + 1n} 0
-+ {t_second} 0 {t_second + 1n} {vddd} {t_second + 2*tclk} {vddd} {t_second + 2*tclk + 1n} 0)
-vcal_source cal_pad 0 pwl(0 0 {t_start - tclk} 0 {t_start - tclk + 1n} {vddd} {t_start + 3*tclk} {vddd} {t_start + 3*tclk + 1n} 0)
+vstart_first start_first 0 pwl(0 0 {t_start} 0 {t_start + 1n} {vddd} {t_start + 2*tclk} {vddd} {t_start + 2*tclk + 1n} 0
++ {t_start + 10*tclk} 0 {t_start + 10*tclk + 1n} {vddd} {t_start + 12*tclk} {vddd} {t_start + 12*tclk + 1n} 0)
+vcal_source cal_pad 0 pwl(0 0 {t_start - tclk} 0 {t_start - tclk + 1n} {vddd} {t_start + 6*tclk} {vddd} {t_start + 6*tclk + 1n} 0)
 vrange_source range_pad 0 0
+
+* host: the third START follows DONE of the first result, and the input steps to -0.35 V with it.
+* The calibration's length depends on the sample, so a fixed schedule would wait for the longest one.
+bstart start_pad 0 v = max(v(start_first), v(done))
+.model host_flop d_dff clk_delay=1n set_delay=1n reset_delay=1n
+.model host_level dac_bridge out_low=0 out_high=1 t_rise=100n t_fall=100n
+ahost_flop rstn_d done_d NULL NULL second_d NULL host_flop
+ahost_level [second_d] [second] host_level
+bvin vin_pad 0 v = {vcm_level + vin_delta} - {2*vin_delta} * v(second)
 
 .tran 1n {t_stop} 0 20n
 .csparam vin_delta = {vin_delta}
 .csparam tclk = {tclk}
-.csparam t_second = {t_second}
+.csparam t_start = {t_start}
 
 .control
 set num_threads=1
-save done over sel_refp sel_refn
+save done over calfail sel_refp sel_refn
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 let logic_mid = 0.85
 
-* first result, read just before the second START
-let t_read = t_second - 10e-9
-stop when time > $&t_read
+* first result: until DONE, then 50 ns for the code word
+stop when v(done) > 0.85
 run
+let last = length(time) - 1
+let t_hold = time[last] + 50e-9
+delete all
+stop when time > $&t_hold
+resume
 let last = length(time) - 1
 let first_done = v(done)[last]
 let first_code = 0
@@ -44,10 +52,9 @@ end
 let first_code = first_code - 524288 * (v(code19)[last] gt logic_mid)
 let first_over = v(over)[last] gt logic_mid
 
-* second result: past the START, then until DONE, then 50 ns for the code word
-let t_wait = t_second + 20 * tclk
+* second result: DONE falls when its START is taken, then rises again
 delete all
-stop when time > $&t_wait
+stop when v(done) < 0.85
 resume
 delete all
 stop when v(done) > 0.85
@@ -70,7 +77,7 @@ let second_code = second_code - 524288 * (v(code19)[last] gt logic_mid)
 let second_over = v(over)[last] gt logic_mid
 
 if first_done lt logic_mid
-  echo "Error: DONE had not risen for the +0.35 V result before the second START"
+  echo "Error: DONE never rose for the +0.35 V result"
 end
 if second_done lt logic_mid
   echo "Error: DONE never rose for the -0.35 V result"
@@ -81,6 +88,7 @@ let error_counts_p350 = first_code / 16 - ideal_counts
 let error_counts_m350 = second_code / 16 + ideal_counts
 let symmetry_counts = (first_code + second_code) / 16
 let over_results = first_over + second_over
+let calibration_failed = v(calfail)[last] gt logic_mid
 
 * calibration phases from the reference selects, in order:
 * T1, T2 and T3 at 256 clocks, the same at 128 clocks, then T2 and T3 of each forced zero conversion
@@ -131,8 +139,9 @@ let refp_m = 16 * floor(refp_t2_s / tclk + 0.5) - floor(refp_t3_s / tclk + 1) + 
 let refn_m = 16 * floor(refn_t2_s / tclk + 0.5) - floor(refn_t3_s / tclk + 1) + 1
 let slope_error = full_m - half_m - 2048
 let lag_twice = refp_m + refn_m
+let bench_clocks = (time[last] - t_start) / tclk
 
-print symmetry_counts error_counts_p350 error_counts_m350 slope_error lag_twice over_results
+print symmetry_counts error_counts_p350 error_counts_m350 slope_error lag_twice over_results calibration_failed bench_clocks
 .endc
 
 .end

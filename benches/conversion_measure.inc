@@ -33,6 +33,7 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
 end
 let code = code - 524288 * (v(code19)[last] gt logic_mid)
 let over = v(over)[last] gt logic_mid
+let saturated = (code eq 524287) + (code eq -524288)
 
 let code_counts = code / 16
 let ideal_counts = vin_delta / 0.4 * 256
@@ -71,5 +72,5 @@ meas tran vint_t1 find v(xdut.int) at=$&t1_read
 meas tran vcm_t1 find v(vcm) at=$&t1_read
 let vint_t1_mv = (vint_t1 - vcm_t1) * 1000
 
-print code_counts ideal_counts error_counts offset_before_mv offset_after_mv vint_t1_mv t2_clocks t3_clocks over
+print code_counts ideal_counts error_counts offset_before_mv offset_after_mv vint_t1_mv t2_clocks t3_clocks over saturated
 .endc

@@ -1,7 +1,10 @@
 * converter fixture of the whole-circuit benches: supplies, references, clock, reset, the analog top
-* and the controller through d_cosim; a bench adds vin_source, vstart_source, vrange_source and vcal_source
+* and the controller through d_cosim; a bench adds the sources of VIN, START, RANGE and CAL
 
 .include $ROOT/design/taper_slope.spice
+
+* sparse solver: the same codes for about 3 % less CPU; KLU breaks .noise, which no whole-circuit bench runs
+.options klu
 
 .param tclk = {1/3.2768e6}
 .param vcm_level = 0.9
@@ -42,12 +45,12 @@ xdut vin vcm refp refn ibias clk cmp reset fast slow sel_vin sel_vcm sel_refp se
 
 abridge_in [clk_pad rstn_pad start_pad range_pad cal_pad cmp] [clk_d rstn_d start_d range_d cal_d cmp_d] to_logic
 actrl [clk_d rstn_d start_d range_d cal_d cmp_d]
-+ [reset_d fast_d slow_d sel_vin_d sel_vcm_d sel_refp_d sel_refn_d done_d over_d
++ [reset_d fast_d slow_d sel_vin_d sel_vcm_d sel_refp_d sel_refn_d done_d over_d busy_d calfail_d
 + code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d
 + code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] controller
 abridge_out [reset_d fast_d slow_d sel_vin_d sel_vcm_d sel_refp_d sel_refn_d]
 + [reset_q fast_q slow_q sel_vin_q sel_vcm_q sel_refp_q sel_refn_q] to_analog
-abridge_flags [done_d over_d] [done over] to_analog
+abridge_flags [done_d over_d busy_d calfail_d] [done over busy calfail] to_analog
 abridge_code [code19_d code18_d code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d
 + code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [code19 code18 code17 code16 code15 code14 code13 code12 code11 code10

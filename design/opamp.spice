@@ -17,12 +17,12 @@ xload_o2 stage1 mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.3
 * tail
 xtail tail NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, 10 uA
 
-* second stage, 60 uA
-* the driver is wide so that it runs near weak inversion at the mirror's Vsg
-xdrive1 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id near 10
-xdrive2 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id near 10
-xdrive3 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id near 10
-xdrive4 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id near 10
+* second stage, 66 uA at tt
+* the driver runs in moderate inversion at tt (gm/Id 9.8, vsg - vth 0.17 V), its Vsg about 50 mV below the mirror's
+xdrive1 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA at tt
+xdrive2 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA at tt
+xdrive3 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA at tt
+xdrive4 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA at tt
 xsink OUT NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six bias units
 
 * miller compensation, 5.7 pF for a 2.9 MHz crossover, bottom plate on OUT

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan alone, working concrete cases through it. Each finding below is a case that failed, with its fix and the test or run that covers it. Findings 1 to 11 come from the first review of the architecture, findings 12 to 15 from a second reading of the plan and the specification, and findings 16 to 22 from a reading of the first transistor build (its netlists, a fresh-clone CI run and the waveform of one conversion) and a review of the plan's changes that followed it.
+The plan was reviewed before design work by reading the requirements and the plan alone, working concrete cases through it. Each finding below is a case that failed, with its fix and the test or run that covers it. Findings 1 to 11 come from the first review of the architecture, findings 12 to 15 from a second reading of the plan and the specification, and findings 16 to 22 from a reading of the first transistor build (its netlists, a fresh-clone CI run and the waveform of one conversion) and a review of the plan's changes that followed it. Findings 23 to 30, 33 and 34 come from a reading of the signed-off build of commit 9f2cd81 beside a fresh-clone CI run of it, a profile of one conversion bench and four fast-range inputs that no bench uses, and finding 37 from a review of the plan's second phase. The other findings of those two readings (31, 32, 35, 36, 38 and 39) concern the long range, the macro and the stretch margin, and join the table with that work.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A slow -35 mV input at ff_hot clipped the op-amp during T1 and was read as in range under the old 5120 limit.
      - serious
      - T2 limits of 288 and 4608 counts, inside the linear swing at the smallest RC.
-     - The -0.5 V transistor run at ff_hot, outside CI (conv_m500): OVER set, T2 at its 288-count limit, INT 525 mV from VCM at the end of T1 and CODE saturated. The logic bench's cases at both T2 limits (288 and 4800, and one count below), and tests/test_model.py::test_clipped_integrator_reaches_the_limit, where slow inputs from -60 to +45 mV that clip the op-amp at a 1.1 ms RC all read OVER.
+     - The rows over_range_flagged and over_range_saturated on the -0.5 V transistor bench conv_m500 at ff_hot (finding 28), whose first run outside CI read OVER set, T2 at its 288-count limit, INT 525 mV from VCM at the end of T1 and CODE saturated. The logic bench's cases at both T2 limits (288 and 4800, and one count below), and tests/test_model.py::test_clipped_integrator_reaches_the_limit, where slow inputs from -60 to +45 mV that clip the op-amp at a 1.1 ms RC all read OVER.
    * - 5
      - A 32-clock T3 limit was too short for an overshoot of 1.5 counts plus the lag of R_SLOW.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A 5 kΩ Ron limit allowed a 4 kΩ difference between the VIN and REFN paths (0.43 count at +0.35 V).
      - minor
      - Ron of at most 2 kΩ, and any two drive paths within 0.9 kΩ, at ss_cold over 0.5 to 1.3 V.
-     - benches/switch_ron.sp, run outside CI at the three corners.
+     - The rows switch_ron, switch_ron_spread and switch_ref_match, from the switch_ron bench at the three corners in CI.
    * - 9
      - Comparator noise was referred through the typical slow-count step instead of the smaller one at ss_cold.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A 16-clock reset can leave charge after an over-range, and START may follow DONE at once. With a reset switch of 7 kOhm, 0.6 V on C_INT decays only 6.3 time constants and leaves about 21 slow counts in the next zero conversion.
      - serious
      - The controller holds RESET closed while idle, and the reset T-switch is sized for at most 1.1 kOhm end to end at ss_cold.
-     - reset_residue in signoff/taper_slope.toml: the reset_settling bench closes the reset on 0.6 V and reads 0.095 uV left after 16 clocks at ss_cold (0.02 uV at tt, 0.001 uV at ff_hot).
+     - reset_residue in signoff/taper_slope.toml: the reset_settling bench closes the reset on 0.6 V and reads 0.24 uV left after 16 clocks at ss_cold, 0.11 uV at tt and 0.05 uV at ff_hot on the extracted core (fresh-clone CI run of bda1986).
    * - 16
      - Every fast conversion's magnitude was about half a count too large. When a reference path opened, DRIVE was kicked to 1.77 V (REFP) or 0.08 V (REFN), the floating outer end of R_FAST followed, and its charge drained into SUM after the count had stopped (INT moved 0.55 mV and 0.85 mV beyond its ramp in a +0.02 V run at tt). Positive inputs, whose polarity differs from the zero conversion's, read about -0.9 count.
      - serious
@@ -108,7 +108,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The calibration is judged on code(+0.35 V) + code(-0.35 V), and the REFP and REFN paths are matched to 0.2 kOhm.
      - calibration_symmetry, and switch_ref_match from the switch_ron bench at every corner.
    * - 20
-     - R_SLOW is a 16-section ladder of about 0.4 pF in the kit's model, whose output lags by R·C/6 (3.5 clocks at tt, 4 to 5 at ss_cold). Each magnitude gains a constant k, which doubles when the zero and signal conversions differ in polarity (0.44 fast count, and a step of 42 to 60 uV at zero in the slow range).
+     - R_SLOW's output lags its drive through the resistor's distributed capacitance. Each magnitude gains a constant k, which doubles when the zero and signal conversions differ in polarity, a step of 2k at zero in the slow range. The review estimated 3.5 clocks at tt from a ladder of 0.4 pF (0.44 fast count, a step of 42 to 60 uV). The kit's model in fact carries about 5 fF a unit, which predicts 0.7 clock, and the model bench's drive_step block runs read -0.32 to -0.17 clocks on the extracted core over the three corners and +0.60 clock on the schematic at tt (commit 9f2cd81, outside CI).
      - serious
      - Two zero conversions with their polarity forced each way give 2k, and the controller subtracts k from every magnitude.
      - The calibration bench and the fast_error rows, and the model, whose edge charges and lag come from the drive_step block run of each range resistor's pulse response on the extracted core.
@@ -122,3 +122,58 @@ The plan was reviewed before design work by reading the requirements and the pla
      - serious
      - DONE rises only for a result, and a START that arrives during the calibration is served after it.
      - The calibration bench asserts its second START during the calibration and reads both results. The logic bench checks a START during a result and during a calibration, and that DONE rises only for results.
+   * - 23
+     - In a fresh clone ``make typ`` stopped with "there is no file build/gds/integrator.gds", because typ and corners depended only on the controller build, and ``make test``, ``make model`` and ``make nmrr`` stopped on missing pytest, scipy and matplotlib, which only ``.ci/run`` installed.
+     - serious
+     - Each target depends on what it needs: the controller build, the GDS, and a venv in build/venv with the pinned packages. The README's Use section opens with ``make typ`` and ``make test``.
+     - ``make typ`` and ``make test`` in a fresh clone, recorded at the landing.
+   * - 24
+     - START 0.5 ns before a falling edge and RANGE 0.5 ns after it ran a fast result for a slow request, and CAL moved the same way gave a zero conversion in place of a calibration (Icarus), because the mode was read in the same stage as the START edge.
+     - serious
+     - RANGE and CAL are read one full clock after the synchronised START edge.
+     - The controller testbench's cases with RANGE or CAL rising or falling 0.5 ns before and after the edge that samples START, and one clock after START.
+   * - 25
+     - The model's block decks placed fewer blocks, or placed them in another order, than the conversion benches, so a shared seed drew the mismatch onto different devices. At seed 1 core_loop read an op-amp offset of -0.166 mV, and the same deck with the switch matrix ahead of the core -0.486 mV. Over the five samples the model's calibration read -3, 2, -9, 12 and 16 against the transistor calibration bench's -7, 10, 25, -8 and -11, and the worst slow INL would be 17.2 uV, not 13.0.
+     - serious
+     - Every block deck draws each device as the top does, and the model bench fails when two block runs disagree on the op-amp offset by more than 50 uV.
+     - The model bench's offset consistency check, and the mismatch samples of slow_inl_mismatch and slow_full_scale_not_over_mismatch run again.
+   * - 26
+     - The model's tests built an ideal converter. Seven changes (the sign of each edge charge, the comparator offset, the preamp lag and the leakage, finite gain removed, and the T2 read moved to falling edges) each passed all 109 tests while moving the slow INL at tt between 7.5 and 13.6 uV.
+     - serious
+     - A known-answer test for each non-ideal parameter of the model.
+     - The model's known-answer tests in tests/, each shown to fail with its change applied to a copy.
+   * - 27
+     - The converter's sign-off ran about 260 minutes of simulation and each calibration run 21 to 28 minutes, against signoff's 30-minute time-out for one run, and CI may have to run on 2 cores within 120 minutes. A profile of 150 clocks of conv_p350 gave 165 time points a clock, 4.0 Newton iterations a point and a quarter of the steps rejected, with 73 % of the time in device loading and 3 % in the matrix solve.
+     - serious
+     - The simulation budget of the plan's second phase: 180 minutes summed, 15 minutes a run, and 30 minutes of wall time on 8 cores and 110 on 2, with every code unchanged and no row, sample or corner dropped.
+     - The fresh-clone CI runs on 8 cores and on 2 cores (taskset), whose wall times and summed simulation the README's Run times table records at each landing.
+   * - 28
+     - conv_m500 never ran in CI ("not run, as no row uses them"), while this table cited it as the over-range check of finding 4.
+     - minor
+     - Two project rows on conv_m500 at ff_hot.
+     - over_range_flagged (OVER set) and over_range_saturated (CODE saturated) in signoff/taper_slope.toml.
+   * - 29
+     - A calibration that failed kept its old values with no output to show it, and the forced T3 limit of 112 clocks refused a comparator offset of about 9.7 mV, twice the worst sample.
+     - minor
+     - The outputs CALFAIL and BUSY, and a forced T3 limit of 240 clocks with a forced T1 of 16 clocks.
+     - The controller testbench's cases for a calibration that fails and one that succeeds after it (CALFAIL), and for BUSY through a result, a calibration and a START queued behind it.
+   * - 30
+     - The datasheet had no operating conditions, no min, typ and max table, no input loading (a 1 kOhm source costs about 0.22 count at +0.35 V), no START-to-DONE latency and no statement of the deliverables and how they connect.
+     - serious
+     - Those sections in the datasheet.
+     - The datasheet, Recommended operating conditions, Electrical characteristics, Input loading, Timing and Deliverables.
+   * - 33
+     - The NMRR was the worst of eight phases, which read 0.43 dB optimistic at 55 Hz (21.40 against 20.98 dB).
+     - minor
+     - The worst phase from two responses in quadrature.
+     - A model test with a known phase response.
+   * - 34
+     - Figures without a run or out of date (the design notes' default 2k of -2 against the controller's -1, the reset residue of finding 15, R_SLOW's lag of 3.5 clocks in finding 20 and the design notes, and two schematic noise figures), and two reasons beside devices that did not hold (R_FAST's substrate end, and the driver's weak inversion at a gm/Id of 9.9).
+     - minor
+     - Each figure corrected with its run. The kit's body term reads the voltage of its r1 end, which is on SUM in the schematic but on fast_end in the drawn core. The driver runs in moderate inversion (gm/Id 9.8 at vsg - vth of 0.17 V, 16.4 uA a device, opamp_ac at tt on the schematic).
+     - The comments in design/integrator.spice and design/opamp.spice, the design notes, and findings 15 and 20 above.
+   * - 37
+     - The simulation budget first asked for 150 minutes in all and 10 minutes a run, which needed clocks about 1.7 times cheaper and calibration runs 2.5 times shorter, with only KLU's 7 % shown.
+     - serious
+     - The budget is 180 minutes and 15 minutes a run, with the levers named. Gating the comparator's clock outside the polarity sample, T2 and T3 is not taken, because the specification's comparator samples on every clock.
+     - The fresh-clone CI runs on 8 and on 2 cores, recorded in the README at each landing, and the pending list with its attempts for any budget that is missed.

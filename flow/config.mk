@@ -19,3 +19,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 225 225
 export CORE_AREA = 5.52 5.44 219.42 220.32
 export PLACE_DENSITY = 0.60
+
+# clock tree
+# The stock H-tree left its root driving 16 level buffers, over the SDC's fanout limit of 10, so a buffer
+# is placed at every branch point. 100 um between buffers is longer than the tree's longest segment
+# (about 55 um), so no buffer is added along a segment.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -branching_point_buffers_distance 10

@@ -47,14 +47,16 @@ logged=$(sed -nE 's/.*DRT-0199\] +Number of violations = ([0-9]+).*/\1/p' "$logs
 declare -A liberty=([slow]=sky130_fd_sc_hd__ss_100C_1v60.lib [fast]=sky130_fd_sc_hd__ff_n40C_1v95.lib)
 for corner in slow fast; do
   output=$SIGNOFF_DIR/slack_$corner.txt
-  rm -f "$output"
+  rules=$SIGNOFF_DIR/rules_$corner.rpt
+  rm -f "$output" "$rules"
   if ! SLACK_CORNER=$corner SLACK_LIBERTY=$libraries/${liberty[$corner]} SLACK_RESULTS=$results \
-      SLACK_SDC=$root/flow/constraint.sdc SLACK_OUTPUT=$output \
+      SLACK_SDC=$root/flow/constraint.sdc SLACK_OUTPUT=$output SLACK_RULES=$rules \
       timeout 600 openroad -no_init -no_splash -threads $threads -exit "$root/flow/slack.tcl" \
       > "$SIGNOFF_DIR/slack_$corner.log" 2>&1; then
     fail "timing at $corner failed or timed out, see $SIGNOFF_DIR/slack_$corner.log"
   fi
   [[ -s $output ]] || fail "timing at $corner wrote no result"
+  [[ -f $rules ]] || fail "timing at $corner wrote no design-rule report"
 done
 
 number='^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
@@ -72,11 +74,39 @@ hold_fast=$(value fast hold)
 antennas=$(value slow antennas)
 [[ $antennas =~ ^[0-9]+$ ]] || fail "antenna count '$antennas' is not a count"
 
+# max slew, capacitance and fanout violators, read from OpenROAD's own report at each corner
+# The report lists violators only, so it is empty when all are met, and the tool's own tallies must agree.
+violators() {
+  awk -v corner="$1" '
+    /^max slew$/ { rule = "slew"; next }
+    /^max capacitance$/ { rule = "capacitance"; next }
+    /^max fanout$/ { rule = "fanout"; next }
+    /^[[:space:]]*$/ || /^-+$/ || /^Pin[[:space:]]+Limit[[:space:]]/ { next }
+    rule != "" && /\(VIOLATED\)$/ { count[rule]++; next }
+    { printf "flow: unparsed line in rules_%s.rpt: %s\n", corner, $0 > "/dev/stderr"; broken = 1; exit }
+    END {
+      if (broken) exit 1
+      printf "slew %d\ncapacitance %d\nfanout %d\n", count["slew"], count["capacitance"], count["fanout"]
+    }' "$SIGNOFF_DIR/rules_$1.rpt"
+}
+rule_total=0
+for corner in slow fast; do
+  counts=$(violators $corner) || fail "the design-rule report at $corner could not be read"
+  for rule in slew capacitance fanout; do
+    listed=$(awk -v key=$rule '$1 == key { print $2 }' <<< "$counts")
+    tallied=$(value $corner ${rule}_violators)
+    [[ $listed =~ ^[0-9]+$ && $tallied =~ ^[0-9]+$ ]] || fail "no $rule violator count at $corner"
+    [[ $listed -eq $tallied ]] || fail "rules_$corner.rpt lists $listed max $rule violators but OpenROAD counted $tallied"
+    echo "flow: $corner corner, $listed max $rule violators" >&2
+    rule_total=$((rule_total + listed))
+  done
+done
+
 printf 'flow: slow corner, setup %.3f ns, hold %.3f ns\n' "$setup_slow" "$hold_slow" >&2
 printf 'flow: fast corner, setup %.3f ns, hold %.3f ns\n' "$setup_fast" "$hold_fast" >&2
 echo "flow: $drc routing and $antennas antenna violations" >&2
 
-echo "violations = $((drc + antennas))"
+echo "violations = $((drc + antennas + rule_total))"
 # Round the worst slack down, so that a slightly negative one never prints as zero.
 worst() {
   awk -v name="$1" -v a="$2" -v b="$3" 'BEGIN {

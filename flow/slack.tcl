@@ -1,4 +1,4 @@
-foreach name {SLACK_CORNER SLACK_LIBERTY SLACK_RESULTS SLACK_SDC SLACK_OUTPUT} {
+foreach name {SLACK_CORNER SLACK_LIBERTY SLACK_RESULTS SLACK_SDC SLACK_OUTPUT SLACK_RULES} {
   if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
 }
 set corner $env(SLACK_CORNER)
@@ -38,7 +38,37 @@ foreach line [split $annotation \n] {
 }
 if {[llength $unannotated]} { error "loaded nets without parasitics: $unannotated" }
 
-if {![check_setup -verbose]} { error "check_setup found unconstrained or unclocked logic" }
+if {![check_setup -verbose -no_input_delay -no_output_delay -multiple_clock -no_clock -loops -generated_clocks]} {
+  error "check_setup found unclocked logic, a missing delay, a loop or a bad generated clock"
+}
+
+# Only the synchronisers' first stages may go unconstrained, because their pins have false paths.
+set untimed_ports {START RANGE CAL RST_N}
+sta::redirect_string_begin
+check_setup -verbose -unconstrained_endpoints
+set listing [sta::redirect_string_end]
+set endpoints {}
+set stated 0
+foreach line [split $listing \n] {
+  if {[regexp {^Warning: There (?:are|is) (\d+) unconstrained endpoints?\.$} $line -> stated]} continue
+  if {[regexp {^\s+(\S+)$} $line -> name]} {
+    lappend endpoints $name
+    continue
+  }
+  if {$line ne ""} { error "check_setup printed '$line'" }
+}
+if {$stated != [llength $endpoints]} {
+  error "check_setup listed [llength $endpoints] unconstrained endpoints against its count of $stated"
+}
+foreach name $endpoints {
+  set sources [get_fanin -to [get_pins $name] -startpoints_only -flat]
+  if {![llength $sources]} { error "unconstrained endpoint $name has no startpoint" }
+  foreach source $sources {
+    if {[get_full_name $source] ni $untimed_ports} {
+      error "unconstrained endpoint $name is reached from [get_full_name $source]"
+    }
+  }
+}
 
 # worst paths
 set setup [sta::worst_slack -max]
@@ -48,7 +78,13 @@ foreach value [list $setup $hold] {
 }
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout}
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout}
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# design rules, each of which needs a limit from the Liberty or the SDC to check against
+foreach {rule limit} [list slew [sta::max_slew_check_limit] capacitance [sta::max_capacitance_check_limit] \
+                          fanout [sta::max_fanout_check_limit]] {
+  if {![string is double -strict $limit] || $limit >= 1e30} { error "no max $rule limit at $corner" }
+}
+report_check_types -max_slew -max_capacitance -max_fanout -violators > $env(SLACK_RULES)
 
 set antennas [check_antennas]
 if {![string is integer -strict $antennas]} { error "check_antennas gave '$antennas'" }
@@ -57,4 +93,7 @@ set out [open $env(SLACK_OUTPUT) w]
 puts $out "setup $setup"
 puts $out "hold $hold"
 puts $out "antennas $antennas"
+puts $out "slew_violators [sta::max_slew_violation_count]"
+puts $out "capacitance_violators [sta::max_capacitance_violation_count]"
+puts $out "fanout_violators [sta::max_fanout_violation_count]"
 close $out

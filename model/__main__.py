@@ -8,15 +8,16 @@ import numpy as np
 
 from model import agreement, blocks, sweeps
 from model.converter import Converter
-from model.parameters import VCM, from_blocks
+from model.parameters import VCM, check_offsets, from_blocks
 
 NMRR_BAND = (49.75, 50.25)
 NMRR_FREQUENCIES = 5
-NMRR_PHASES = 8
 NOISE_SEED = 1
 NOISE_RECORDS = 16
 FAST_POINTS = 33
 SLOW_POINTS = 41
+# calibrations with the comparator's noise, as a part calibrates; the INL is the worst over them
+CALIBRATION_SEEDS = range(1, 21)
 
 
 def figure(name, value):
@@ -41,7 +42,10 @@ def calibrated_converter(parameters, noise_seed=None):
     return converter
 
 
-def print_parameters(parameters, converter):
+def print_parameters(parameters, converter, blocks_results=None):
+    if blocks_results is not None:
+        readings = check_offsets(blocks_results).values()
+        figure("offset_spread_uv", (max(readings) - min(readings)) * 1e6)
     figure("offset_mv", parameters.offset * 1e3)
     figure("gain_db", 20 * math.log10(parameters.gain))
     figure("comparator_offset_uv", parameters.comparator_offset * 1e6)
@@ -51,28 +55,37 @@ def print_parameters(parameters, converter):
     figure("swing_low_v", parameters.swing[0])
     figure("swing_high_v", parameters.swing[1])
     leakage = parameters.ranges["slow"].leakage_curve
+    figure("leakage_fa", 1e15 * float(np.mean(leakage(leakage.x))))
     figure("leakage_span_fa", 1e15 * float(np.ptp(leakage(leakage.x))))
     figure("slope_error", converter.calibration.slope_error)
     figure("lag", converter.calibration.lag)
 
 
 def model_bench():
-    parameters = from_blocks(blocks.run_all())
+    results = blocks.run_all()
+    parameters = from_blocks(results)
     converter = calibrated_converter(parameters)
-    print_parameters(parameters, converter)
+    print_parameters(parameters, converter, results)
 
-    fast_endpoints, fast_best, _ = sweeps.linearity(converter, "fast", FAST_POINTS)
+    calibrations = sweeps.noisy_calibrations(parameters, CALIBRATION_SEEDS)
+    figure("noisy_slope_error_low", min(calibration.slope_error for calibration in calibrations))
+    figure("noisy_slope_error_high", max(calibration.slope_error for calibration in calibrations))
+    figure("noisy_lag_low", min(calibration.lag for calibration in calibrations))
+    figure("noisy_lag_high", max(calibration.lag for calibration in calibrations))
+
+    fast = sweeps.linearity(converter, "fast", FAST_POINTS, calibrations)
     count_fast = sweeps.COUNT_V["fast"]
-    figure("inl_fast_lsb", fast_endpoints.value / count_fast)
-    figure("inl_fast_best_fit_lsb", fast_best.value / count_fast)
+    figure("inl_fast_lsb", fast.endpoints.value / count_fast)
+    figure("inl_fast_best_fit_lsb", fast.best_fit.value / count_fast)
 
-    slow_endpoints, slow_best, _ = sweeps.linearity(converter, "slow", SLOW_POINTS)
-    figure("inl_slow_uv", slow_endpoints.value * 1e6)
-    figure("inl_slow_best_fit_uv", slow_best.value * 1e6)
+    slow = sweeps.linearity(converter, "slow", SLOW_POINTS, calibrations)
+    figure("inl_slow_uv", slow.endpoints.value * 1e6)
+    figure("inl_slow_best_fit_uv", slow.best_fit.value * 1e6)
+    figure("inl_slow_worst_slope_error", slow.calibration.slope_error)
+    figure("inl_slow_noiseless_uv", sweeps.linearity(converter, "slow", SLOW_POINTS).endpoints.value * 1e6)
 
     frequencies = np.linspace(*NMRR_BAND, NMRR_FREQUENCIES)
-    phases = np.arange(NMRR_PHASES) * 2 * math.pi / NMRR_PHASES
-    figure("nmrr_db", sweeps.rejection(converter, frequencies, phases).value)
+    figure("nmrr_db", sweeps.rejection(converter, frequencies).value)
     figure("full_scale_overs", sweeps.full_scale_overs(converter))
     for range_ in ("fast", "slow"):
         figure(f"swing_{range_}_mv", sweeps.full_scale_swing(converter, range_) * 1e3)
@@ -94,30 +107,30 @@ def agreement_bench():
 
 
 def by_hand(arguments):
-    parameters = from_blocks(json.loads(Path(arguments.blocks).read_text()))
+    results = json.loads(Path(arguments.blocks).read_text())
+    parameters = from_blocks(results)
     converter = calibrated_converter(parameters)
-    print_parameters(parameters, converter)
+    print_parameters(parameters, converter, results)
     plots = Path(arguments.plots)
     plots.mkdir(parents=True, exist_ok=True)
     from model import plots as plotting
 
     if arguments.inl:
         points = FAST_POINTS if arguments.range == "fast" else SLOW_POINTS
-        endpoints, best, (inputs, outputs) = sweeps.linearity(converter, arguments.range, points)
+        calibrations = sweeps.noisy_calibrations(parameters, CALIBRATION_SEEDS)
+        result = sweeps.linearity(converter, arguments.range, points, calibrations)
         scale = 1 / sweeps.COUNT_V["fast"] if arguments.range == "fast" else 1e6
         unit = "lsb" if arguments.range == "fast" else "uv"
-        figure(f"inl_{arguments.range}_{unit}", endpoints.value * scale)
-        figure(f"inl_{arguments.range}_best_fit_{unit}", best.value * scale)
-        path = plotting.inl(inputs, outputs, arguments.range, parameters.corner, plots)
+        figure(f"inl_{arguments.range}_{unit}", result.endpoints.value * scale)
+        figure(f"inl_{arguments.range}_best_fit_{unit}", result.best_fit.value * scale)
+        figure("worst_slope_error", result.calibration.slope_error)
+        path = plotting.inl(result.inputs, result.outputs, arguments.range, parameters.corner, plots)
         print(f"plot: {path}")
 
     if arguments.nmrr:
         low, high = arguments.f
         frequencies = np.linspace(low, high, max(2, int(round((high - low) / 0.05)) + 1)) if high > low else [low]
-        phases = np.arange(NMRR_PHASES) * 2 * math.pi / NMRR_PHASES
-        worst = []
-        for frequency in frequencies:
-            worst.append(sweeps.rejection(converter, [frequency], phases).value)
+        worst = [sweeps.rejection(converter, [frequency]).value for frequency in frequencies]
         figure("nmrr_db", min(worst))
         path = plotting.nmrr(frequencies, worst, parameters.corner, plots)
         print(f"plot: {path}")
@@ -143,7 +156,7 @@ def main(argv=None):
             by_hand(arguments)
         else:
             parser.error("give --bench, or --blocks with --inl or --nmrr")
-    except (blocks.BlockRunError, agreement.AgreementError, ValueError, OSError) as error:
+    except (blocks.BlockRunError, agreement.AgreementError, ValueError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

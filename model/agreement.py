@@ -1,17 +1,15 @@
 import re
 from pathlib import Path
 
-from model.blocks import ROOT, environment, run_ngspice
+from model.blocks import ROOT, environment, expand, run_ngspice
 from model.converter import Converter
 from model.parameters import VCM
 from model.sweeps import SIXTEENTHS, constant
 
 BENCH = ROOT / "benches" / "conv_p350.sp"
-TOP = ROOT / "design" / "taper_slope.spice"
 CONTROLLER_BUILD = ROOT / "build" / "taper_slope_ctrl.vvp"
 INPUT_V = 0.35
 
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 PRINTED = re.compile(r"^(code_counts|error_counts|over)\s*=\s*(\S+)")
 
 
@@ -27,30 +25,8 @@ def model_counts(converter: Converter):
     return code / SIXTEENTHS
 
 
-def inline(path, seen=()):
-    """The deck with its includes written out, the analog top without its leaf blocks."""
-    path = Path(path)
-    if path in seen:
-        raise AgreementError(f"{path} includes itself")
-    lines = []
-    for line in path.read_text().splitlines():
-        match = INCLUDE.match(line.strip())
-        if not match:
-            lines.append(line)
-            continue
-        target = Path(match.group(1).replace("$ROOT", str(ROOT)))
-        if not target.is_absolute():
-            target = path.parent / target
-        if target.resolve() == TOP.resolve():
-            # the leaf blocks come from signoff's netlist, which holds the extracted core
-            lines.extend(text for text in target.read_text().splitlines() if not INCLUDE.match(text.strip()))
-        else:
-            lines.extend(inline(target, (*seen, path)))
-    return lines
-
-
 def transistor_deck(folder, header, netlist):
-    lines = inline(BENCH)
+    lines = expand(BENCH)
     if lines[-1].strip().lower() != ".end":
         raise AgreementError(f"{BENCH.name} does not end with .end")
     # ngspice lowers the case of a path in sim_args, so the controller is linked into the run folder

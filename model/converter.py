@@ -101,6 +101,7 @@ class Converter:
         self.parameters = parameters
         self.comparator = Comparator(parameters, None if noise_seed is None else np.random.default_rng(noise_seed))
         self.calibration = calibration or Calibration()
+        self.calibration_steps = ()
         # the preamp lags a ramp by its time constant, so INT is seen that much earlier
         self.seen_lag = parameters.comparator_lag / CLOCK_S
         if parameters.comparator_delay > CLOCK_S / 2:
@@ -208,9 +209,10 @@ class Converter:
         signal = self.conversion(range_, "vin", t1_clocks, vin=vin)
         return self.code(range_, zero, signal)
 
-    def code(self, range_, zero, signal, exact=False):
+    def code(self, range_, zero, signal, exact=False, calibration=None):
+        calibration = calibration or self.calibration
         results = [controller.corrected(conversion.exact_magnitude if exact else conversion.magnitude,
-                                        conversion.polarity, range_, self.calibration, exact=exact)
+                                        conversion.polarity, range_, calibration, exact=exact)
                    for conversion in (zero, signal)]
         if exact:
             return results[1] - results[0], zero.limit_hit or signal.limit_hit
@@ -220,9 +222,10 @@ class Converter:
         """The calibration sequence in the fast range; the stored values replace the converter's own."""
         full = self.conversion("fast", "refn", controller.T1_FAST_CLOCKS)
         half = self.conversion("fast", "refn", controller.T1_HALF_CLOCKS)
-        zero_refp = self.conversion("fast", "vcm", controller.T1_FAST_CLOCKS, forced=1)
-        zero_refn = self.conversion("fast", "vcm", controller.T1_FAST_CLOCKS, forced=0)
-        limit_hit = any(step.limit_hit for step in (full, half, zero_refp, zero_refn))
+        zero_refp = self.conversion("fast", "vcm", controller.T1_FORCED_CLOCKS, forced=1)
+        zero_refn = self.conversion("fast", "vcm", controller.T1_FORCED_CLOCKS, forced=0)
+        self.calibration_steps = (full, half, zero_refp, zero_refn)
+        limit_hit = any(step.limit_hit for step in self.calibration_steps)
         self.calibration = controller.calibrated(full.magnitude, half.magnitude, zero_refp.magnitude,
                                                  zero_refn.magnitude, limit_hit, self.calibration)
         return self.calibration

@@ -109,6 +109,17 @@ def nmrr_db(amplitude, errors, labels=None):
     return Worst(20 * math.log10(amplitude / largest), at)
 
 
+def worst_phase(in_phase, quadrature):
+    """Peak over every phase of an error that is a sine of the interferer's phase, e0 cos(p) + e90 sin(p).
+
+    The errors at phase 0 and at a quarter period give its amplitude and the phase in [0, 2 pi)
+    at which the error peaks.
+    """
+    in_phase = _number("in_phase", in_phase)
+    quadrature = _number("quadrature", quadrature)
+    return Worst(math.hypot(in_phase, quadrature), math.atan2(quadrature, in_phase) % (2 * math.pi))
+
+
 def sinc_rejection_db(frequency_hz, integration_s):
     """Rejection of an ideal integrator over integration_s at frequency_hz, in dB."""
     frequency_hz = _number("frequency_hz", frequency_hz)

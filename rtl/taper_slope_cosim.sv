@@ -4,7 +4,7 @@
 // significant bit, so each concatenation lists its pins in element order
 module taper_slope_cosim (
   input  wire [5:0]  inputs,   // CLK RST_N START RANGE CAL CMP
-  output wire [28:0] outputs   // RESET FAST SLOW SEL_VIN SEL_VCM SEL_REFP SEL_REFN DONE OVER CODE[19:0]
+  output wire [30:0] outputs   // RESET FAST SLOW SEL_VIN SEL_VCM SEL_REFP SEL_REFN DONE OVER BUSY CALFAIL CODE[19:0]
 );
 
   wire        clk;
@@ -22,10 +22,12 @@ module taper_slope_cosim (
   wire        sel_refn;
   wire        done;
   wire        over;
+  wire        busy;
+  wire        calfail;
   wire [19:0] code;
 
   assign {clk, rst_n, start, range_slow, cal, cmp} = inputs;
-  assign outputs = {reset, fast, slow, sel_vin, sel_vcm, sel_refp, sel_refn, done, over, code};
+  assign outputs = {reset, fast, slow, sel_vin, sel_vcm, sel_refp, sel_refn, done, over, busy, calfail, code};
 
   taper_slope_ctrl controller (
     .CLK      (clk),
@@ -43,7 +45,9 @@ module taper_slope_cosim (
     .SEL_REFN (sel_refn),
     .CODE     (code),
     .DONE     (done),
-    .OVER     (over)
+    .OVER     (over),
+    .BUSY     (busy),
+    .CALFAIL  (calfail)
   );
 
 endmodule

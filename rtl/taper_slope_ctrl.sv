@@ -16,13 +16,18 @@ module taper_slope_ctrl (
   output logic        SEL_REFN,
   output logic [19:0] CODE,
   output logic        DONE,
-  output logic        OVER
+  output logic        OVER,
+  output logic        BUSY,
+  output logic        CALFAIL
 );
 
   localparam int RESET_CLOCKS = 16;
   localparam int T1_FAST_CLOCKS = 256;
   localparam int T1_HALF_CLOCKS = 128;
   localparam int T1_SLOW_CLOCKS = 65536;
+  // The offset's ramp over T1 enters the two forced zero conversions with opposite signs and
+  // cancels in their sum, so the lag that they measure does not depend on T1 and a short T1 serves.
+  localparam int T1_FORCED_CLOCKS = 16;
   localparam int T2_FAST_LIMIT = 288;
   // the slow limit leaves 704 counts (4.3 mV at the input) above full scale for op-amp
   // and comparator offsets, and 4800 counts still keep the integrator inside 0.35 to
@@ -31,8 +36,8 @@ module taper_slope_ctrl (
   localparam int SETTLE_CLOCKS = 2;
   localparam int T3_LIMIT = 48;
   // one forced zero conversion of a calibration starts on the wrong side of the threshold,
-  // and T3 must return the whole offset plus one count, so those two get 112 clocks (7 counts).
-  localparam int T3_FORCED_LIMIT = 112;
+  // and T3 must return the whole offset plus one count, so those two get 240 clocks (15 counts).
+  localparam int T3_FORCED_LIMIT = 240;
 
   // the REFN-against-REFP difference of 128 counts, in sixteenths
   localparam logic signed [21:0] SLOPE_NOMINAL = 22'sd2048;
@@ -83,7 +88,7 @@ module taper_slope_ctrl (
   logic               calibration_failed;
   logic [15:0]        phase_count;
   logic [12:0]        deintegrate_count;
-  logic [6:0]         residue_count;
+  logic [7:0]         residue_count;
   logic signed [21:0] zero_result;
   logic signed [21:0] full_magnitude;
   logic signed [21:0] refp_magnitude;
@@ -101,6 +106,8 @@ module taper_slope_ctrl (
   logic start_sync;
   logic start_previous;
   logic start_edge;
+  logic start_request;
+  logic queue_request;
   logic [1:0] mode_meta;
   logic [1:0] mode_sync;
 
@@ -109,8 +116,8 @@ module taper_slope_ctrl (
   logic [15:0] t1_last;
   logic [12:0] t2_limit;
   logic [12:0] deintegrate_next;
-  logic [6:0]  residue_next;
-  logic [6:0]  t3_limit;
+  logic [7:0]  residue_next;
+  logic [7:0]  t3_limit;
   logic        crossed;
 
   logic signed [21:0] deintegrate_value;
@@ -156,18 +163,22 @@ module taper_slope_ctrl (
     residue_path.refn = above;
   endfunction
 
-  // start synchroniser, with RANGE and CAL taken through the same stages
+  // start synchroniser
+  // The request waits one clock after the START edge, so RANGE and CAL are read from the sample taken
+  // one clock after the one that caught START, and a pin that moves together with START is never read stale.
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       start_meta <= 1'b0;
       start_sync <= 1'b0;
       start_previous <= 1'b0;
+      start_request <= 1'b0;
       mode_meta <= '0;
       mode_sync <= '0;
     end else begin
       start_meta <= START;
       start_sync <= start_meta;
       start_previous <= start_sync;
+      start_request <= start_edge;
       mode_meta <= {CAL, RANGE};
       mode_sync <= mode_meta;
     end
@@ -188,14 +199,16 @@ module taper_slope_ctrl (
       t1_last = 16'(T1_SLOW_CLOCKS - 1);
     else if (step == CAL_HALF)
       t1_last = 16'(T1_HALF_CLOCKS - 1);
+    else if (forced)
+      t1_last = 16'(T1_FORCED_CLOCKS - 1);
     else
       t1_last = 16'(T1_FAST_CLOCKS - 1);
   end
 
   assign t2_limit = range_slow ? 13'(T2_SLOW_LIMIT) : 13'(T2_FAST_LIMIT);
   assign deintegrate_next = deintegrate_count + 13'd1;
-  assign t3_limit = forced ? 7'(T3_FORCED_LIMIT) : 7'(T3_LIMIT);
-  assign residue_next = residue_count + 7'd1;
+  assign t3_limit = forced ? 8'(T3_FORCED_LIMIT) : 8'(T3_LIMIT);
+  assign residue_next = residue_count + 8'd1;
 
   // CMP is sampled by the falling-edge state update itself, so a crossing
   // seen at a rising edge opens the path on the falling edge that follows
@@ -205,7 +218,7 @@ module taper_slope_ctrl (
   // T3 closes on a rising edge and opens on a falling one, so it runs half a clock short of its
   // count and a fast magnitude gets one and a half sixteenths back.
   assign deintegrate_value = $signed({9'd0, deintegrate_count});
-  assign residue_value = $signed({15'd0, residue_count});
+  assign residue_value = $signed({14'd0, residue_count});
 
   always_comb begin
     if (range_slow)
@@ -231,6 +244,9 @@ module taper_slope_ctrl (
   // calibration results in sixteenths; both sums of two fast magnitudes are even in 32nds
   assign slope_measured = ((full_magnitude - magnitude) >>> 1) - SLOPE_NOMINAL;
   assign lag_measured = (refp_magnitude + magnitude) >>> 1;
+
+  // a START during the calibration waits for its end
+  assign queue_request = start_request && calibrating && state != IDLE;
 
   // sequencer
   always_ff @(negedge CLK or negedge RST_N) begin
@@ -261,10 +277,11 @@ module taper_slope_ctrl (
       CODE <= '0;
       DONE <= 1'b0;
       OVER <= 1'b0;
+      BUSY <= 1'b0;
+      CALFAIL <= 1'b0;
     end else begin
 
-      // a start during the calibration waits for its end
-      if (start_edge && calibrating && state != IDLE) begin
+      if (queue_request) begin
         queued <= 1'b1;
         queued_range <= mode_sync[0];
         queued_cal <= mode_sync[1];
@@ -272,7 +289,7 @@ module taper_slope_ctrl (
 
       case (state)
         IDLE: begin
-          if (start_edge || queued) begin
+          if (start_request || queued) begin
             range_slow <= request_slow;
             fast_closed <= !request_slow;
             slow_closed <= request_slow;
@@ -287,6 +304,7 @@ module taper_slope_ctrl (
             held_request <= RESET_PATH;
             DONE <= 1'b0;
             OVER <= 1'b0;
+            BUSY <= 1'b1;
             state <= RESETTING;
           end
         end
@@ -344,6 +362,7 @@ module taper_slope_ctrl (
 
         // DRIVE rests at VCM while the range switch changes, so its injection is the same for both polarities
         SETTLING: begin
+          falling_paths <= NO_PATHS;
           phase_count <= phase_count + 16'd1;
           if (phase_count == 16'd0) begin
             fast_closed <= 1'b0;
@@ -367,6 +386,7 @@ module taper_slope_ctrl (
         end
 
         STORING: begin
+          falling_paths <= NO_PATHS;
           held_request <= RESET_PATH;
           fast_closed <= !range_slow;
           slow_closed <= range_slow;
@@ -392,6 +412,7 @@ module taper_slope_ctrl (
                 CODE <= difference[19:0];
               end
               DONE <= 1'b1;
+              BUSY <= 1'b0;
               state <= IDLE;
             end
 
@@ -421,7 +442,11 @@ module taper_slope_ctrl (
               if (!calibration_failed && !limit_hit && lag_measured <= 22'sd511 && lag_measured >= -22'sd511) begin
                 slope_error <= slope_pending;
                 lag <= 10'(lag_measured);
+                CALFAIL <= 1'b0;
+              end else begin
+                CALFAIL <= 1'b1;
               end
+              BUSY <= queued || queue_request;
               step <= ZERO;
               state <= IDLE;
             end

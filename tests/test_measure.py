@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import inl, nmrr_db, sinc_rejection_db, worst  # noqa: E402
+from model.measure import inl, nmrr_db, sinc_rejection_db, worst, worst_phase  # noqa: E402
 
 CLOCK_HZ = 3.2768e6
 T1 = 65536 / CLOCK_HZ
@@ -200,3 +200,35 @@ def test_nmrr_rejects_zero_errors_and_mismatched_labels():
 def test_sinc_rejects_garbled_input(frequency, integration):
     with pytest.raises(ValueError):
         sinc_rejection_db(frequency, integration)
+
+
+# worst phase from two quadrature responses
+
+@pytest.mark.parametrize("peak_phase", [0.3, 2.0, 4.1, 5.9])
+def test_worst_phase_of_a_known_phase_response(peak_phase):
+    amplitude = 3e-6
+
+    def error(phase):
+        return amplitude * math.cos(phase - peak_phase)
+
+    worst = worst_phase(error(0.0), error(math.pi / 2))
+    assert worst.value == pytest.approx(amplitude, rel=1e-12)
+    assert worst.at == pytest.approx(peak_phase, abs=1e-12)
+    grid = np.arange(8) * math.pi / 4
+    assert max(abs(error(phase)) for phase in grid) <= worst.value
+
+
+def test_worst_phase_beats_eight_phases_at_55_hz():
+    # the sampled sinc at 55 Hz peaks between the eight phases, 0.43 dB above the best of them
+    grid = np.arange(8) * 2 * np.pi / 8
+    eight = nmrr_db(INTERFERER, sampled_errors(55.0, grid)).value
+    quarter = sampled_errors(55.0, np.array([0.0, np.pi / 2]))
+    exact = nmrr_db(INTERFERER, [worst_phase(*quarter).value]).value
+    assert exact == pytest.approx(sinc_rejection_db(55.0, T1), abs=0.01)
+    assert eight - exact == pytest.approx(0.43, abs=0.02)
+
+
+@pytest.mark.parametrize("pair", [(None, 1e-6), (1e-6, float("nan")), ("1e-6", 1e-6)])
+def test_worst_phase_of_a_garbled_response_fails(pair):
+    with pytest.raises(ValueError):
+        worst_phase(*pair)

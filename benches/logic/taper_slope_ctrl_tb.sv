@@ -15,14 +15,16 @@ module taper_slope_ctrl_tb;
   localparam real INT_FAST_COUNT = VREF * PERIOD * 1.0e-9 / (R_FAST * C_INT);
 
   // controller figures
+  localparam int ACCEPT_CLOCKS = 3;
   localparam int RESET_RISES = 16;
   localparam int T1_FAST = 256;
   localparam int T1_HALF = 128;
+  localparam int T1_FORCED = 16;
   localparam int T1_SLOW = 65536;
   localparam int T2_FAST_LIMIT = 288;
   localparam int T2_SLOW_LIMIT = 4800;
   localparam int T3_LIMIT = 48;
-  localparam int T3_FORCED_LIMIT = 112;
+  localparam int T3_FORCED_LIMIT = 240;
   localparam int SLOPE_ERROR_DEFAULT = 4;
   localparam int LAG_DEFAULT = -1;
   localparam int CODE_MAX = 524287;
@@ -36,7 +38,7 @@ module taper_slope_ctrl_tb;
   logic CMP = 1'b0;
   wire RESET, FAST, SLOW, SEL_VIN, SEL_VCM, SEL_REFP, SEL_REFN;
   wire [19:0] CODE;
-  wire DONE, OVER;
+  wire DONE, OVER, BUSY, CALFAIL;
 
   taper_slope_ctrl dut (
     .CLK(CLK),
@@ -54,7 +56,9 @@ module taper_slope_ctrl_tb;
     .SEL_REFN(SEL_REFN),
     .CODE(CODE),
     .DONE(DONE),
-    .OVER(OVER)
+    .OVER(OVER),
+    .BUSY(BUSY),
+    .CALFAIL(CALFAIL)
   );
 
   // check bookkeeping
@@ -275,10 +279,29 @@ module taper_slope_ctrl_tb;
   logic [6:0] previous_switches = 'x;
   logic previous_done = 'x;
   logic previous_over = 'x;
+  logic previous_busy = 'x;
+  logic previous_calfail = 'x;
   logic [19:0] previous_code = 'x;
   longint done_rise = -1;
   longint done_fall = -1;
+  longint busy_fall = -1;
   longint sequence_end = -1;
+
+  // request bookkeeping: the edge that sampled the last START, the edge that accepted the request,
+  // and the half periods that the plan gives the request so far
+  longint start_sample = -1;
+  longint request_sample = -1;
+  longint request_accept = -1;
+  longint request_half_periods = 0;
+  bit request_from_pins = 0;
+  bit request_open = 0;
+  bit busy_reported = 0;
+  bit queued_expected = 0;
+  int last_latency = -1;
+  int last_calibration_clocks = -1;
+
+  always @(posedge START)
+    start_sample = edges + (CLK === 1'b1 ? 1 : 2);
 
   function automatic bit t1_path_closed();
     return record_t1_kind == 1 ? SEL_VIN === 1'b1 : SEL_REFN === 1'b1;
@@ -336,6 +359,10 @@ module taper_slope_ctrl_tb;
       check(reset_rises >= RESET_RISES,
             $sformatf("first reset of a request holds %0d rising edges, at least %0d expected", reset_rises, RESET_RISES));
       check(DONE === 1'b0 && OVER === 1'b0, "DONE and OVER low once a request runs");
+      check(request_open && slot - request_accept == 2 * RESET_RISES,
+            $sformatf("RESET opens %0d half periods after the request was taken, %0d expected",
+                      slot - request_accept, 2 * RESET_RISES));
+      request_half_periods = 0;
       if (done_fall > sequence_end)
         check(slot - done_fall == 2 * RESET_RISES,
               $sformatf("DONE falls %0d half periods before RESET opens, %0d expected", slot - done_fall, 2 * RESET_RISES));
@@ -379,6 +406,27 @@ module taper_slope_ctrl_tb;
       done_fall = slot;
     if (DONE === 1'b1 && previous_done === 1'b1 && (CODE !== previous_code || OVER !== previous_over))
       fail("CODE or OVER changed while DONE was high");
+
+    // BUSY rises three clocks after the edge that samples START, and falls with DONE or at the end of a calibration
+    if (BUSY === 1'b1 && previous_busy === 1'b0) begin
+      check(!request_open && slot - start_sample == 2 * ACCEPT_CLOCKS,
+            $sformatf("BUSY rises %0d half periods after the edge that sampled START, %0d expected",
+                      slot - start_sample, 2 * ACCEPT_CLOCKS));
+      request_open = 1;
+      request_from_pins = 1;
+      request_sample = start_sample;
+      request_accept = slot;
+      busy_reported = 0;
+    end
+    if (BUSY !== 1'b1 && previous_busy === 1'b1) begin
+      busy_fall = slot;
+      check(watch == WATCH_END && slot == record_last_open + 2 &&
+            (current_step == STEP_SIGNAL || current_step == STEP_CAL_ZERO_REFN),
+            "BUSY falls only with DONE or at the end of a calibration");
+    end
+    if (CALFAIL !== previous_calfail && previous_calfail !== 1'bx)
+      check(watch == WATCH_END && current_step == STEP_CAL_ZERO_REFN && slot == record_last_open + 2,
+            $sformatf("CALFAIL changed to %b outside the end of a calibration", CALFAIL));
 
     case (watch)
       WATCH_RESET: begin
@@ -495,9 +543,12 @@ module taper_slope_ctrl_tb;
       end
 
       WATCH_END: begin
-        if (slot == record_last_open + 2)
+        if (slot == record_last_open + 2) begin
           check(FAST === !record_slow && SLOW === record_slow,
                 $sformatf("%s: range switches restored on the clock after the last phase", step_name(current_step)));
+          if (current_step == STEP_SIGNAL || (current_step == STEP_CAL_ZERO_REFN && !queued_expected))
+            request_open = 0;
+        end
         if (any_path_closed()) begin
           abandon("a drive path closed before the reset that ends a conversion");
         end else if (RESET === 1'b1) begin
@@ -513,11 +564,23 @@ module taper_slope_ctrl_tb;
       default: watch = WATCH_RESET;
     endcase
 
+    if (BUSY !== request_open && !busy_reported) begin
+      fail($sformatf("BUSY %b while a request is %s", BUSY, request_open ? "open" : "not open"));
+      busy_reported = 1;
+    end
+
     previous_switches = switches;
     previous_done = DONE;
     previous_over = OVER;
+    previous_busy = BUSY;
+    previous_calfail = CALFAIL;
     previous_code = CODE;
   endtask
+
+  // half periods from the edge that opens RESET to the end of the last drive phase, from the plan
+  function automatic longint conversion_half_periods(input int t1, input int t2, input bit has_t3, input int t3);
+    return 2 * longint'(t1) + 2 * longint'(t2) + 2 + (has_t3 ? 2 * longint'(t3) + 4 : 0);
+  endfunction
 
   task automatic complete_record(input longint slot);
     int t1_expected;
@@ -547,6 +610,8 @@ module taper_slope_ctrl_tb;
     endcase
     if (current_step == STEP_CAL_HALF)
       t1_expected = T1_HALF;
+    else if (forced)
+      t1_expected = T1_FORCED;
     else if (record_slow)
       t1_expected = T1_SLOW;
     else
@@ -597,6 +662,9 @@ module taper_slope_ctrl_tb;
              name, record_slow, record_t1, record_polarity, record_t2, record_t2_crossed,
              record_t3, limit, magnitude);
 
+    // each conversion adds its reset, its phases and the edge that stores it
+    request_half_periods += 2 * RESET_RISES + conversion_half_periods(t1_expected, record_t2, record_has_t3, record_t3) + 2;
+
     case (current_step)
       STEP_ZERO: begin
         model_zero = result;
@@ -621,6 +689,15 @@ module taper_slope_ctrl_tb;
           expected_code = int'(difference);
         end
         check(done_rise == record_last_open + 2, $sformatf("%s: DONE rises on the clock after the signal conversion", case_label));
+        check(BUSY === 1'b0 && busy_fall == done_rise, $sformatf("%s: BUSY falls with DONE", case_label));
+        check(done_rise - request_accept == request_half_periods,
+              $sformatf("%s: DONE rises %0d half periods after the request was taken, %0d expected",
+                        case_label, done_rise - request_accept, request_half_periods));
+        if (request_from_pins) begin
+          last_latency = int'((done_rise - request_sample) / 2);
+          $display("latency: %s, %s range, %0d clocks from the edge that sampled START to DONE",
+                   case_label, record_slow ? "slow" : "fast", last_latency);
+        end
         check($signed(CODE) === expected_code,
               $sformatf("%s: CODE %0d, reference %0d", case_label, $signed(CODE), expected_code));
         check(OVER === expected_over,
@@ -663,6 +740,25 @@ module taper_slope_ctrl_tb;
               $sformatf("%s: stored slope error %0d, reference %0d", case_label, $signed(dut.slope_error), model_slope_error));
         check($signed(dut.lag) == model_lag,
               $sformatf("%s: stored lag %0d, reference %0d", case_label, $signed(dut.lag), model_lag));
+        check(CALFAIL === !calibration_applied,
+              $sformatf("%s: CALFAIL %b after a calibration that %s its values", case_label, CALFAIL,
+                        calibration_applied ? "took" : "kept"));
+        check(BUSY === queued_expected,
+              $sformatf("%s: BUSY %b at the end of the calibration, %b expected", case_label, BUSY, queued_expected));
+        if (queued_expected) begin
+          request_accept = record_last_open + 4;
+          request_from_pins = 0;
+          queued_expected = 0;
+        end else begin
+          check(busy_fall - request_accept == request_half_periods,
+                $sformatf("%s: BUSY falls %0d half periods after the calibration was taken, %0d expected",
+                          case_label, busy_fall - request_accept, request_half_periods));
+          if (request_from_pins) begin
+            last_calibration_clocks = int'((busy_fall - request_sample) / 2);
+            $display("latency: %s, %0d clocks from the edge that sampled START to the fall of BUSY",
+                     case_label, last_calibration_clocks);
+          end
+        end
         calibrations++;
         sequence_end = slot;
         next_step = STEP_NONE;
@@ -689,8 +785,13 @@ module taper_slope_ctrl_tb;
     model_pending = SLOPE_ERROR_DEFAULT;
     done_rise = -1;
     done_fall = -1;
+    request_open = 0;
+    busy_reported = 0;
+    queued_expected = 0;
     previous_switches = 'x;
     previous_done = 'x;
+    previous_busy = 'x;
+    previous_calfail = 'x;
   end
 
   // stimulus helpers
@@ -713,6 +814,30 @@ module taper_slope_ctrl_tb;
     CAL = calibration;
     START = 1'b1;
     repeat (3) @(posedge CLK);
+    #(PERIOD / 4.0);
+    START = 1'b0;
+    CAL = 1'b0;
+  endtask
+
+  // START and the mode pins placed about the falling edge that samples START, in ns from that edge
+  task automatic request_timed(input bit range_value, input bit cal_value,
+                               input real start_at, input real range_at, input real cal_at);
+    @(posedge CLK);
+    fork
+      begin
+        #(PERIOD / 2.0 + start_at);
+        START = 1'b1;
+      end
+      begin
+        #(PERIOD / 2.0 + range_at);
+        RANGE = range_value;
+      end
+      begin
+        #(PERIOD / 2.0 + cal_at);
+        CAL = cal_value;
+      end
+    join
+    repeat (4) @(posedge CLK);
     #(PERIOD / 4.0);
     START = 1'b0;
     CAL = 1'b0;
@@ -765,6 +890,59 @@ module taper_slope_ctrl_tb;
     check(results == results_before && DONE === 1'b0, $sformatf("%s: no DONE after a calibration alone", label));
   endtask
 
+  // a request whose mode pins move from their first values near START, which must run the mode that they settle to
+  task automatic mode_case(input string label, input bit range_first, input bit cal_first,
+                           input bit range_value, input bit cal_value,
+                           input real start_at, input real range_at, input real cal_at);
+    int results_before;
+    int calibrations_before;
+    case_label = label;
+    RANGE = range_first;
+    CAL = cal_first;
+    repeat (4) @(negedge CLK);
+    results_before = results;
+    calibrations_before = calibrations;
+    request_timed(range_value, cal_value, start_at, range_at, cal_at);
+    if (cal_value) begin
+      wait_calibrations(calibrations_before + 1, 6000, label);
+      repeat (40) @(negedge CLK);
+      check(results == results_before && calibrations == calibrations_before + 1,
+            $sformatf("%s: %0d calibrations and %0d results, one calibration expected",
+                      label, calibrations - calibrations_before, results - results_before));
+    end else begin
+      wait_results(results_before + 1, range_value ? 150000 : 3000, label);
+      check(calibrations == calibrations_before && results == results_before + 1 && seen_slow[STEP_SIGNAL] == range_value,
+            $sformatf("%s: %0d results (slow %b) and %0d calibrations, one %s result expected", label,
+                      results - results_before, seen_slow[STEP_SIGNAL], calibrations - calibrations_before,
+                      range_value ? "slow" : "fast"));
+    end
+  endtask
+
+  // RST_N a third of a clock after some clocks of a phase, then the idle outputs and the defaults
+  task automatic reset_in(input string label, input watch_t phase, input step_t step, input int clocks);
+    int waited;
+    case_label = label;
+    waited = 0;
+    while (!(watch == phase && current_step == step) && waited < 3000) begin
+      @(negedge CLK);
+      waited++;
+    end
+    if (watch == phase && current_step == step) begin
+      repeat (clocks) @(negedge CLK);
+      #(PERIOD / 3.0);
+      RST_N = 1'b0;
+      #(PERIOD / 8.0);
+      check_idle(label);
+      repeat (3) @(posedge CLK);
+      #(PERIOD / 3.0);
+      RST_N = 1'b1;
+      repeat (20) @(negedge CLK);
+      check_idle({label, ", after the release"});
+    end else begin
+      recover($sformatf("%s: the phase never came", label));
+    end
+  endtask
+
   function automatic real ideal_code(input bit slow, input real volts);
     return 16.0 * volts / (slow ? SLOW_COUNT : FAST_COUNT);
   endfunction
@@ -791,8 +969,8 @@ module taper_slope_ctrl_tb;
           SEL_VIN === 1'b0 && SEL_REFP === 1'b0 && SEL_REFN === 1'b0,
           $sformatf("%s: switches at reset, RESET FAST SLOW VIN VCM REFP REFN %b%b%b%b%b%b%b",
                     label, RESET, FAST, SLOW, SEL_VIN, SEL_VCM, SEL_REFP, SEL_REFN));
-    check(CODE === 20'd0 && DONE === 1'b0 && OVER === 1'b0,
-          $sformatf("%s: CODE %h DONE %b OVER %b after reset", label, CODE, DONE, OVER));
+    check(CODE === 20'd0 && DONE === 1'b0 && OVER === 1'b0 && BUSY === 1'b0 && CALFAIL === 1'b0,
+          $sformatf("%s: CODE %h DONE %b OVER %b BUSY %b CALFAIL %b after reset", label, CODE, DONE, OVER, BUSY, CALFAIL));
     check($signed(dut.slope_error) == SLOPE_ERROR_DEFAULT && $signed(dut.lag) == LAG_DEFAULT,
           $sformatf("%s: stored slope error %0d and lag %0d, defaults %0d and %0d",
                     label, $signed(dut.slope_error), $signed(dut.lag), SLOPE_ERROR_DEFAULT, LAG_DEFAULT));
@@ -903,6 +1081,45 @@ module taper_slope_ctrl_tb;
     expect_t2("slow T2 one below the limit", T2_SLOW_LIMIT - 1, 1'b0);
     check(OVER === 1'b0, "slow T2 one below the limit: OVER low");
 
+    // mode pins that move with START, on either side of the edge that samples it or one clock behind
+    set_input(0.01);
+    mode_case("RANGE rises 0.5 ns after the edge that samples START", 1'b0, 1'b0, 1'b1, 1'b0, -0.5, 0.5, -0.5);
+    mode_case("RANGE rises 0.5 ns before the edge that samples START", 1'b0, 1'b0, 1'b1, 1'b0, 0.5, -0.5, 0.5);
+    mode_case("RANGE rises one clock after START, before an edge", 1'b0, 1'b0, 1'b1, 1'b0, -0.5, PERIOD - 0.5, -0.5);
+    mode_case("RANGE rises one clock after START, after an edge", 1'b0, 1'b0, 1'b1, 1'b0, 0.5, PERIOD + 0.5, 0.5);
+    mode_case("RANGE falls 0.5 ns after the edge that samples START", 1'b1, 1'b0, 1'b0, 1'b0, -0.5, 0.5, -0.5);
+    mode_case("RANGE falls one clock after START", 1'b1, 1'b0, 1'b0, 1'b0, 0.5, PERIOD + 0.5, 0.5);
+    mode_case("CAL rises 0.5 ns after the edge that samples START", 1'b0, 1'b0, 1'b0, 1'b1, -0.5, -0.5, 0.5);
+    mode_case("CAL rises 0.5 ns before the edge that samples START", 1'b0, 1'b0, 1'b0, 1'b1, 0.5, 0.5, -0.5);
+    mode_case("CAL rises one clock after START, before an edge", 1'b0, 1'b0, 1'b0, 1'b1, -0.5, -0.5, PERIOD - 0.5);
+    mode_case("CAL rises one clock after START, after an edge", 1'b0, 1'b0, 1'b0, 1'b1, 0.5, 0.5, PERIOD + 0.5);
+    mode_case("CAL falls 0.5 ns after the edge that samples START", 1'b0, 1'b1, 1'b0, 1'b0, -0.5, -0.5, 0.5);
+    mode_case("CAL falls one clock after START", 1'b0, 1'b1, 1'b0, 1'b0, 0.5, 0.5, PERIOD + 0.5);
+
+    // a calibration always runs in the fast range
+    case_label = "calibration requested with RANGE at 1";
+    before_results = results;
+    before_calibrations = calibrations;
+    request(1'b1, 1'b1);
+    wait_calibrations(before_calibrations + 1, 6000, case_label);
+    check(results == before_results && !seen_slow[STEP_CAL_FULL] && !seen_slow[STEP_CAL_HALF] &&
+          !seen_slow[STEP_CAL_ZERO_REFP] && !seen_slow[STEP_CAL_ZERO_REFN],
+          "calibration requested with RANGE at 1: four fast steps and no result");
+    RANGE = 1'b0;
+
+    // a zero conversion at its T2 limit saturates the result, whatever the signal conversion reads
+    set_model(0.0, 0.0, 300.0 * INT_FAST_COUNT);
+    convert(1'b0, -0.2, "zero conversion at its T2 limit");
+    check(seen_t2_limit[STEP_ZERO] && !seen_t2_limit[STEP_SIGNAL] && !seen_t3_limit[STEP_SIGNAL],
+          "zero conversion at its T2 limit: the zero conversion at its limit and the signal conversion inside its own");
+    expect_result("zero conversion at its T2 limit", CODE_MAX, 1'b1);
+    set_model(0.0, 0.0, -300.0 * INT_FAST_COUNT);
+    convert(1'b0, 0.2, "zero conversion at its T2 limit, negative");
+    check(seen_t2_limit[STEP_ZERO] && !seen_t2_limit[STEP_SIGNAL] && !seen_t3_limit[STEP_SIGNAL],
+          "zero conversion at its T2 limit, negative: the zero conversion at its limit and the signal conversion inside its own");
+    expect_result("zero conversion at its T2 limit, negative", CODE_MIN, 1'b1);
+    set_model(0.0, 0.0, 0.0);
+
     // a START during a result is ignored, and RANGE is taken at START
     case_label = "START during a result";
     set_input(0.1);
@@ -912,8 +1129,10 @@ module taper_slope_ctrl_tb;
     request(1'b0, 1'b0);
     repeat (300) @(negedge CLK);
     request(1'b1, 1'b1);
+    check(BUSY === 1'b1, "START during a result: BUSY high at the second START");
     repeat (300) @(negedge CLK);
     request(1'b1, 1'b0);
+    check(BUSY === 1'b1, "START during a result: BUSY high at the third START");
     wait_results(before_results + 1, 3000, "START during a result");
     repeat (600) @(negedge CLK);
     check(results == before_results + 1 && conversions == before_conversions + 2 && calibrations == before_calibrations,
@@ -922,6 +1141,19 @@ module taper_slope_ctrl_tb;
     check(!seen_slow[STEP_SIGNAL], "START during a result: the result stays in the fast range");
     check(RESET === 1'b1 && DONE === 1'b1, "START during a result: idle with DONE high afterwards");
     RANGE = 1'b0;
+
+    // a calibration at the typical figures, which must read about the defaults
+    set_model(0.4 * SLOPE_ERROR_DEFAULT / 4096.0, -LAG_DEFAULT / 2.0, 0.0);
+    calibrate("calibration at the typical figures");
+    check(calibration_applied && CALFAIL === 1'b0, "calibration at the typical figures: values taken");
+    check(seen_t1[STEP_CAL_ZERO_REFP] == T1_FORCED && seen_t1[STEP_CAL_ZERO_REFN] == T1_FORCED,
+          $sformatf("calibration at the typical figures: forced T1 of %0d and %0d clocks, %0d expected",
+                    seen_t1[STEP_CAL_ZERO_REFP], seen_t1[STEP_CAL_ZERO_REFN], T1_FORCED));
+    check(model_slope_error >= SLOPE_ERROR_DEFAULT - 1 && model_slope_error <= SLOPE_ERROR_DEFAULT + 1 &&
+          model_lag >= LAG_DEFAULT - 1 && model_lag <= LAG_DEFAULT + 1,
+          $sformatf("calibration at the typical figures: slope error %0d and lag %0d, within one of %0d and %0d expected",
+                    model_slope_error, model_lag, SLOPE_ERROR_DEFAULT, LAG_DEFAULT));
+    $display("calibration at the typical figures: %0d clocks", last_calibration_clocks);
 
     // calibration on a known ratio and lag, and its effect on later codes
     set_model(0.002, 0.37, 0.0);
@@ -986,10 +1218,12 @@ module taper_slope_ctrl_tb;
     before_calibrations = calibrations;
     request(1'b0, 1'b1);
     repeat (400) @(negedge CLK);
+    queued_expected = 1;
     request(1'b1, 1'b0);
     RANGE = 1'b0;
     wait_calibrations(before_calibrations + 1, 6000, "START during a calibration");
     check(results == before_results && DONE === 1'b0, "START during a calibration: no DONE at the end of the calibration");
+    check(BUSY === 1'b1, "START during a calibration: BUSY stays high after the calibration");
     wait_results(before_results + 1, 150000, "START during a calibration");
     check(seen_slow[STEP_SIGNAL] && seen_slow[STEP_ZERO], "START during a calibration: the queued result runs in the slow range");
     check(seen_reset_open[STEP_ZERO] - seen_end[STEP_CAL_ZERO_REFN] == 33,
@@ -998,20 +1232,31 @@ module taper_slope_ctrl_tb;
     // two slow counts, for the quantisers and the lag correction of both conversions
     check_near("queued slow -3 mV", ideal_code(1, -0.003), 32.0);
 
-    // forced steps may run T3 beyond 48 and stop at 112
+    // forced steps may run T3 beyond 48 and stop at 240
     set_model(0.0, 0.0, -5.45 * INT_FAST_COUNT);
     calibrate("calibration with a large comparator offset");
     check(seen_t3[STEP_CAL_ZERO_REFN] > T3_LIMIT && !seen_t3_limit[STEP_CAL_ZERO_REFN] && calibration_applied,
           $sformatf("forced T3 count %0d beyond %0d without reaching its limit, and values taken",
                     seen_t3[STEP_CAL_ZERO_REFN], T3_LIMIT));
+    set_model(0.0, 0.0, -7.2 * INT_FAST_COUNT);
+    calibrate("calibration with an offset beyond 112 clocks of T3");
+    check(seen_t3[STEP_CAL_ZERO_REFN] > 112 && !seen_t3_limit[STEP_CAL_ZERO_REFN] && calibration_applied,
+          $sformatf("calibration with an offset beyond 112 clocks of T3: forced T3 count %0d, values taken %b",
+                    seen_t3[STEP_CAL_ZERO_REFN], calibration_applied));
+    set_model(0.0, 0.0, -13.6 * INT_FAST_COUNT);
+    calibrate("calibration near the forced T3 limit");
+    check(seen_t3[STEP_CAL_ZERO_REFN] > T3_FORCED_LIMIT - 16 && !seen_t3_limit[STEP_CAL_ZERO_REFN] && calibration_applied,
+          $sformatf("calibration near the forced T3 limit: forced T3 count %0d, values taken %b",
+                    seen_t3[STEP_CAL_ZERO_REFN], calibration_applied));
     kept_slope_error = model_slope_error;
     kept_lag = model_lag;
-    set_model(0.0, 0.0, -6.2 * INT_FAST_COUNT);
+    set_model(0.0, 0.0, -14.4 * INT_FAST_COUNT);
     calibrate("calibration at the forced T3 limit");
     check(seen_t3[STEP_CAL_ZERO_REFN] == T3_FORCED_LIMIT && seen_t3_limit[STEP_CAL_ZERO_REFN],
           $sformatf("forced T3 count %0d at the limit %0d", seen_t3[STEP_CAL_ZERO_REFN], T3_FORCED_LIMIT));
     check(!calibration_applied && model_slope_error == kept_slope_error && model_lag == kept_lag,
           "calibration at the forced T3 limit keeps the values it had");
+    check(CALFAIL === 1'b1, "calibration at the forced T3 limit: CALFAIL high");
 
     // a T2 limit in the calibration keeps the values too
     set_model(0.03, 0.0, 0.0);
@@ -1019,13 +1264,16 @@ module taper_slope_ctrl_tb;
     check(seen_t2_limit[STEP_CAL_FULL], "calibration at the T2 limit: T2 of the first step at its limit");
     check(!calibration_applied && model_slope_error == kept_slope_error && model_lag == kept_lag,
           "calibration at the T2 limit keeps the values it had");
+    check(CALFAIL === 1'b1, "calibration at the T2 limit: CALFAIL high");
     convert(1'b0, 0.2, "after a failed calibration");
+    check(CALFAIL === 1'b1, "after a failed calibration: CALFAIL held through a result");
 
     // RST_N restores the defaults, also in the middle of a conversion
     set_model(0.002, 0.0, 0.0);
     calibrate("calibration before RST_N");
     check(model_slope_error != SLOPE_ERROR_DEFAULT || model_lag != LAG_DEFAULT,
           "calibration before RST_N: values differ from the defaults");
+    check(CALFAIL === 1'b0, "calibration before RST_N: a good calibration clears CALFAIL");
     case_label = "RST_N during a conversion";
     set_model(0.0, 0.0, 0.0);
     set_input(0.2);
@@ -1042,6 +1290,37 @@ module taper_slope_ctrl_tb;
     check_idle("after RST_N");
     convert(1'b0, 0.2, "after RST_N");
     convert(1'b0, -0.2, "after RST_N, negative");
+
+    // RST_N in T2 and in T3 of a signal conversion, each after a calibration away from the defaults
+    set_model(0.002, 0.0, 0.0);
+    calibrate("calibration before RST_N in T2");
+    set_model(0.0, 0.0, 0.0);
+    set_input(0.2);
+    request(1'b0, 1'b0);
+    reset_in("RST_N during T2", IN_T2, STEP_SIGNAL, 40);
+    convert(1'b0, 0.2, "after RST_N during T2");
+    check_near("after RST_N during T2", ideal_code(0, 0.2), default_tolerance(0, ideal_code(0, 0.2)));
+    set_model(-0.002, 0.0, 0.0);
+    calibrate("calibration before RST_N in T3");
+    set_model(0.0, 0.0, 0.0);
+    set_input(-0.2);
+    request(1'b0, 1'b0);
+    reset_in("RST_N during T3", IN_T3, STEP_SIGNAL, 5);
+    convert(1'b0, -0.2, "after RST_N during T3");
+    check_near("after RST_N during T3", ideal_code(0, -0.2), default_tolerance(0, ideal_code(0, -0.2)));
+
+    // RST_N in a calibration, with CALFAIL high from the one before
+    set_model(0.002, 0.0, 0.0);
+    calibrate("calibration before a failed one");
+    set_model(0.0, 0.0, -14.4 * INT_FAST_COUNT);
+    calibrate("failed calibration before RST_N");
+    check(CALFAIL === 1'b1 && (model_slope_error != SLOPE_ERROR_DEFAULT || model_lag != LAG_DEFAULT),
+          "failed calibration before RST_N: CALFAIL high and values away from the defaults");
+    set_model(0.0, 0.0, 0.0);
+    request(1'b0, 1'b1);
+    reset_in("RST_N during a calibration", IN_T1, STEP_CAL_HALF, 30);
+    convert(1'b0, 0.3, "after RST_N during a calibration");
+    check_near("after RST_N during a calibration", ideal_code(0, 0.3), default_tolerance(0, ideal_code(0, 0.3)));
 
     check(results > 0 && checks > 0, "the bench made its checks");
     $display("summary: %0d results, %0d calibrations, %0d conversions, %0d checks", results, calibrations, conversions, checks);

@@ -1,33 +1,43 @@
-comparator preamp gain, bandwidth and noise referred to its input
+comparator preamp gain, bandwidth and noise referred to its input, reset closed and CLK low
 
-vdda_source vdda 0 {vdd}
-vbias_rail bias_rail 0 {vdd}
-ibias_source bias_rail ibias 10u
-vcm_source vcm 0 0.9
-vinput input 0 dc 0.9 ac 1
-vclk clk 0 0
+.include fixture.inc
 
-xbias ibias nb_opamp nb_comp vdda 0 bias
-xcmp input vcm clk cmp nb_comp vdda 0 comparator
+vdda_source vdda_pad 0 {vdd}
+vclk_source clk_pad 0 0
+vreset_source reset_q 0 {vddd}
+vfast_source fast_q 0 {vddd}
+vslow_source slow_q 0 0
+vsel_vin_source sel_vin_q 0 {vddd}
+vsel_vcm_source sel_vcm_q 0 0
+vsel_refp_source sel_refp_q 0 0
+vsel_refn_source sel_refn_q 0 0
+
+* the test signal reaches INT through R_FAST and the closed reset switch
+vin_source vin_pad 0 dc {vcm_level} ac 1
 
 * the sparse solver, because KLU gives wrong .noise results
 .options sparse
 
 .control
 set num_threads=1
+
+* The operating point comes from a transient from rest, because gmin stepping can settle the kit's
+* behavioural resistors at a false point. Its last microvolts do not matter to the gains.
+optran 0 0 0 50n 20u 0
 ac dec 20 1k 1g
-let preamp_response = abs((v(xcmp.pre_p) - v(xcmp.pre_n)) / v(input))
+let preamp_response = abs((v(xdut.xcmp.pre_p) - v(xdut.xcmp.pre_n)) / (v(xdut.int) - v(vcm)))
 let preamp_gain = preamp_response[0]
 let corner_gain = preamp_gain / sqrt(2)
 let bandwidth_hz = -1
 meas ac bandwidth_hz when preamp_response=$&corner_gain fall=1
 echo "preamp_gain = $&preamp_gain"
 echo "bandwidth_hz = $&bandwidth_hz"
-set gain_value = $&preamp_gain
-noise v(xcmp.pre_p, xcmp.pre_n) vinput dec 20 1 1g
+
+* The op-amp follows VIN onto INT, so the output noise also holds the op-amp's and the bias's.
+* Each device's integrated share is written out, and only the comparator's own are summed.
+noise v(xdut.xcmp.pre_p, xdut.xcmp.pre_n) vin_source dec 20 1 1g 1
 setplot noise2
-let noise_rms = onoise_total / $gain_value
-echo "noise_rms_v = $&noise_rms"
+print all > noise_totals.txt
 .endc
 
 .end

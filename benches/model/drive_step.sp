@@ -1,80 +1,48 @@
 reference pulses through each range resistor: ramp, lag behind the drive and charge left after the pulse
 
-.param tclk = {1/3.2768e6}
-.param vcm_level = 0.9
-.param vref = 0.4
-.param t_ramp = 5u
+.include fixture.inc
+
 .param edge = 0.3n
 
 * phase edges, in clocks, all on falling edges of CLK
-.param reset_end = 20
-.param fast_refp_start = 24
-.param fast_refp_end = 56
-.param fast_refn_start = 72
-.param fast_refn_end = 104
-.param range_change = 124
-.param slow_refp_start = 132
-.param slow_refp_end = 196
-.param slow_refn_start = 220
-.param slow_refn_end = 284
-.param clocks = 308
+.param t_ramp = 5u
+.param reset_end = 40
+.param fast_refp_start = 44
+.param fast_refp_end = 76
+.param fast_refn_start = 92
+.param fast_refn_end = 124
+.param range_change = 144
+.param slow_refp_start = 152
+.param slow_refp_end = 216
+.param slow_refn_start = 240
+.param slow_refn_end = 304
+.param clocks = 328
 
 vdda_source vdda_pad 0 pwl(0 0 {t_ramp} {vdd})
-rdda vdda_pad vdda 0.5
-cdda vdda 0 2n
-
-vcm_source vcm_pad 0 {vcm_level}
-rvcm vcm_pad vcm 50
-vrefp_source refp_pad 0 {vcm_level + vref}
-rrefp refp_pad refp 20
-vrefn_source refn_pad 0 {vcm_level - vref}
-rrefn refn_pad refn 20
 vin_source vin_pad 0 {vcm_level}
-rvin vin_pad vin 100
-vbias_rail bias_rail 0 {vdd}
-ibias_source bias_rail ibias 10u
+vclk_source clk_pad 0 0
 
-vclk_source clk_pad 0 pulse(0 {vddd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
-rclk clk_pad clk 50
-
-* selects at VDDD levels through 200 Ohm drivers
+* selects at VDDD levels
 vreset_source reset_q 0 pwl(0 {vddd} {reset_end*tclk} {vddd} {reset_end*tclk + edge} 0)
 vfast_source fast_q 0 pwl(0 {vddd} {range_change*tclk} {vddd} {range_change*tclk + edge} 0)
 vslow_source slow_q 0 pwl(0 0 {range_change*tclk} 0 {range_change*tclk + edge} {vddd})
-vvin_source sel_vin_q 0 0
-vrefp_select sel_refp_q 0 pwl(0 0
+vsel_vin_source sel_vin_q 0 0
+vsel_refp_source sel_refp_q 0 pwl(0 0
 + {fast_refp_start*tclk} 0 {fast_refp_start*tclk + edge} {vddd} {fast_refp_end*tclk} {vddd} {fast_refp_end*tclk + edge} 0
 + {slow_refp_start*tclk} 0 {slow_refp_start*tclk + edge} {vddd} {slow_refp_end*tclk} {vddd} {slow_refp_end*tclk + edge} 0)
-vrefn_select sel_refn_q 0 pwl(0 0
+vsel_refn_source sel_refn_q 0 pwl(0 0
 + {fast_refn_start*tclk} 0 {fast_refn_start*tclk + edge} {vddd} {fast_refn_end*tclk} {vddd} {fast_refn_end*tclk + edge} 0
 + {slow_refn_start*tclk} 0 {slow_refn_start*tclk + edge} {vddd} {slow_refn_end*tclk} {vddd} {slow_refn_end*tclk + edge} 0)
-vvcm_select sel_vcm_q 0 pwl(0 {vddd}
+vsel_vcm_source sel_vcm_q 0 pwl(0 {vddd}
 + {fast_refp_start*tclk} {vddd} {fast_refp_start*tclk + edge} 0 {fast_refp_end*tclk} 0 {fast_refp_end*tclk + edge} {vddd}
 + {fast_refn_start*tclk} {vddd} {fast_refn_start*tclk + edge} 0 {fast_refn_end*tclk} 0 {fast_refn_end*tclk + edge} {vddd}
 + {slow_refp_start*tclk} {vddd} {slow_refp_start*tclk + edge} 0 {slow_refp_end*tclk} 0 {slow_refp_end*tclk + edge} {vddd}
 + {slow_refn_start*tclk} {vddd} {slow_refn_start*tclk + edge} 0 {slow_refn_end*tclk} 0 {slow_refn_end*tclk + edge} {vddd})
-rreset reset_q reset 200
-rfast fast_q fast 200
-rslow slow_q slow 200
-rsel_vin sel_vin_q sel_vin 200
-rsel_vcm sel_vcm_q sel_vcm 200
-rsel_refp sel_refp_q sel_refp 200
-rsel_refn sel_refn_q sel_refn 200
-
-* the analog top's wiring, with its wire loads
-xbias ibias nb_opamp nb_comp vdda 0 bias
-xswitch vin vcm refp refn drive sel_vin sel_vcm sel_refp sel_refn vdda 0 switch_matrix
-xcore drive vcm sum int reset fast slow nb_opamp vdda 0 integrator
-xcmp int vcm clk cmp nb_comp vdda 0 comparator
-cwire_drive drive 0 15f
-cwire_nb_opamp nb_opamp 0 25f
-cwire_nb_comp nb_comp 0 25f
-cwire_vcm vcm 0 40f
-ccmp cmp 0 5f
 
 .options reltol=1e-4 vntol=1e-7
 .tran 1n {clocks*tclk} 0 10n
 .csparam tclk = {tclk}
+.csparam reset_end = {reset_end}
 .csparam fast_refp_start = {fast_refp_start}
 .csparam fast_refp_end = {fast_refp_end}
 .csparam fast_refn_start = {fast_refn_start}
@@ -86,11 +54,18 @@ ccmp cmp 0 5f
 
 .control
 set num_threads=1
-save int sum
+save vcm xdut.int xdut.sum
 run
-let vcap = v(int) - v(sum)
+let vcap = v(xdut.int) - v(xdut.sum)
 
-* Samples are taken 0.1 clock before a rising edge, away from the comparator's kickback.
+* op-amp offset at the end of the reset
+let t_reset = (reset_end - 0.1) * tclk
+meas tran opamp_sum find v(xdut.sum) at=$&t_reset
+meas tran opamp_vcm find v(vcm) at=$&t_reset
+let opamp_offset = opamp_sum - opamp_vcm
+echo "opamp_offset_v = $&opamp_offset"
+
+* Samples are taken 0.1 clock before a rising edge, as in the conversions.
 * The ramp line is taken over the second half of the pulse, where the ladder has settled,
 * and is carried back to the level before the pulse to find the lag, and forward to find
 * what the pulse left after its end. The drift from the op-amp offset is taken out.

@@ -10,7 +10,7 @@ taper-slope is a dual-slope integrating ADC for a wearable health-patch SoC on S
                                               │ opamp├─┴─ INT ──> comparator ──> controller
  VCM ─────────────────────────────────────────┤ +    │          preamp, StrongARM,   (SystemVerilog,
                                               └──────┘          SR latch  <── CLK    d_cosim)
- IBIAS ──> bias ──> opamp, comparator                     CODE, DONE, OVER <──┘
+ IBIAS ──> bias ──> opamp, comparator      CODE, DONE, OVER, BUSY, CALFAIL <──┘
 ```
 
 ## Pins
@@ -18,77 +18,89 @@ taper-slope is a dual-slope integrating ADC for a wearable health-patch SoC on S
 | Pin | Direction | Function |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.7 to 1.9 V |
-| VDDD, VSSD | supply | controller supply, 1.7 to 1.9 V |
+| VDDD, VSSD | supply | controller supply, at the level of VDDA |
 | VIN | analog in | input, VCM ± 0.4 V (fast) or VCM ± 25 mV (slow) |
 | VCM | analog in | common mode, 0.9 V |
 | REFP, REFN | analog in | VCM + 0.4 V and VCM − 0.4 V |
 | IBIAS | analog in | 10 uA bias current into the pin |
-| CLK | digital in | 3.2768 MHz conversion clock |
+| CLK | digital in | 3.2768 MHz conversion clock, within ±0.4 % |
 | RST_N | digital in | asynchronous reset, active low; restores the calibration's typical values |
 | START | digital in | a rising edge starts a result, or a calibration with CAL at 1 |
-| RANGE | digital in | 0 fast, 1 slow, sampled at START |
+| RANGE | digital in | 0 fast, 1 slow |
 | CAL | digital in | 1 at START runs a calibration, which raises no DONE |
 | CODE[19:0] | digital out | result in sixteenths of a count, two's complement |
-| DONE | digital out | result valid, held until the next START |
+| DONE | digital out | result valid, held until the next accepted START |
 | OVER | digital out | a phase reached its limit and CODE saturated |
+| BUSY | digital out | high from an accepted START until DONE or the end of a calibration |
+| CALFAIL | digital out | the last calibration kept the values held before it |
 
-The datasheet (`doc/datasheet.md`) gives the phases of a conversion and of the calibration.
+The datasheet gives the operating conditions, the loads of the analog pins, the phases of a conversion and of the calibration, and the START-to-DONE latency (taper-slope datasheet, Recommended operating conditions and Timing).
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` in a fresh clone of commit bda1986 on 2026-12-25, 08:29 to 09:12 UTC, on 8 cores, which ended SIGNOFF PASS for both `signoff/integrator.toml` and `signoff/taper_slope.toml`. In every bench that holds the integrator core (the conversion, calibration, drive_release, opamp_ac, noise, reset_settling and supply benches, and the block runs of the model and agreement benches), the core is the netlist that the same run extracted from the drawn layout; the bias, comparator and switch matrix are their schematics with the kit's devices. The `netlist` column of the run's `values.csv` reads "schematic" for every row, while the run's `cells.spice` holds the extracted integrator with 271 extracted wiring capacitors, and signoff's notes name only the bias, comparator and switch matrix as simulated without a layout; both files and the run's report.json were read for this table. The run of commit 4491f74 before it (07:32 to 08:14 UTC), which differs only in the order of the project's rows and three more printed model figures, gave the same value for every row and sample. Margin is the distance from the worst figure to the nearer limit.
+Every figure in this section comes from the fresh-clone CI run of commit bda1986, called bda1986 below: `.ci/run` in a fresh clone on 2026-12-25, 08:29 to 09:12 UTC, on 8 cores. It ended SIGNOFF PASS for both `signoff/integrator.toml` and `signoff/taper_slope.toml`. signoff does not judge the project's own entries in `signoff/pending`, so a run ends SIGNOFF PASS while they stand, and no release is cut until they are cleared. The run of commit 4491f74 before it (07:32 to 08:14 UTC), which differs only in the order of the project's rows and three more printed model figures, gave the same value for every row and sample.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Margin | Source | Status |
-|---|---|---|---|---|---|---|---|
-| fast-range error at -0.3 V (counts) | ±2 at tt, ±3 at every corner | +0.06 | +0.13 | 0.00 | 1.94 at tt, 2.88 | extracted core | met |
-| fast-range error at +0.02 V (counts) | ±2 at tt, ±3 at every corner | +0.01 | +0.01 | +0.08 | 1.99 at tt, 2.93 | extracted core | met |
-| fast-range error at +0.35 V (counts) | ±2 at tt, ±3 at every corner | -0.06 | +0.06 | -0.06 | 1.94 at tt, 2.94 | extracted core | met |
-| fast-range error at +0.02 V, five mismatch samples (counts) | ±2 | -0.05 to +0.08 | | | 1.93 | extracted core | met |
-| fast-range error at +0.35 V, five mismatch samples, no calibration (counts) | ±2 | -1.06 to +0.88 | | | 0.94 | extracted core | met |
-| code(+0.35 V) + code(-0.35 V) after a calibration, five mismatch samples (counts) | ±0.25 | 0 to +0.125 | | | 0.125 | extracted core | met |
-| fast-range INL against the end points (LSB) | ≤ 1 | 0.036 | 0.072 | 0.016 | 0.93 | model | met |
-| slow-range INL against the end points (uV) | ≤ 49 | 13.4 | 12.3 | 14.7 | 34.3 | model | met |
-| slow-range INL against the end points (uV), stretch | ≤ 12 | 13.4 | 12.3 | 14.7 | | model | missed at every corner |
-| slow-range INL, five mismatch samples (uV) | ≤ 49 | 7.2 to 13.0 | | | 36.0 | model | met |
-| slow-range NMRR, 10 mV from 49.75 to 50.25 Hz on ±25 mV (dB) | ≥ 40 | 45.97 | 45.98 | 45.97 | 5.97 | model | met |
-| slow full-scale inputs that read OVER, every corner and five mismatch samples | 0 | 0 | 0 | 0 | | model | met |
-| model code less transistor code at +0.35 V (counts) | ±2 | +0.125 | 0 | 0 | 1.875 | model and extracted core | met |
-| op-amp gain with its integrator load (dB) | ≥ 70 | 78.05 | 77.77 | 77.38 | 7.38 | extracted core | met |
-| op-amp phase margin with its integrator load (degrees) | ≥ 60 | 83.28 | 88.60 | 77.48 | 17.48 | extracted core | met |
-| slow-range input noise, a .noise estimate (uV rms) | ≤ 20 | 10.26 | 11.55 | 9.20 | 8.45 | extracted core | met |
-| analog supply current while converting (uA) | ≤ 300 | 134.6 | | | 165.4 | extracted core | met |
-| charge reaching C_INT after a REFP phase (counts) | ±0.05 | -0.0165 | -0.0161 | -0.0156 | 0.034 | extracted core | met |
-| charge reaching C_INT after a REFN phase (counts) | ±0.05 | -0.0163 | -0.0160 | -0.0155 | 0.034 | extracted core | met |
-| offset before zero subtraction, five mismatch samples (mV) | ±2 (stretch) | -4.59 to +2.64 | | | | extracted core | missed in three samples |
-| offset after zero subtraction at +0.02 V (mV) | reported | +0.02 | +0.02 | +0.12 | | extracted core | |
-| controller testbench failures | 0 | 0 | | | | RTL in Icarus | met |
-| controller outputs unknown after reset | 0 | 0 | | | | RTL in Icarus | met |
-| controller routing and antenna violations | 0 | 0 | | | | OpenROAD flow | met |
-| controller worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 88.282 | | | 88.282 | OpenROAD flow | met |
-| controller worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.118 | | | 0.118 | OpenROAD flow | met |
+In every bench that holds the integrator core (the conversion, calibration, drive_release, opamp_ac, noise, reset_settling and supply benches, and the block runs of the model and agreement benches), the core is the netlist that the same run extracted from the drawn layout. The bias, comparator and switch matrix are their schematics with the kit's devices. The `netlist` column of the run's `values.csv` reads "schematic" for every row, because three of the four cells have no layout, while the run's `cells.spice` holds the extracted integrator with 271 extracted wiring capacitors. Margin is the distance from the worst figure to the nearer limit.
 
-The fast-range errors are the code after zero subtraction less the ideal code, (VIN - VCM)/0.4 V·256, with the controller's typical calibration values from RST_N and no calibration run; the calibration row runs one first. The mismatch samples of the extracted core read larger offsets before zero subtraction than those of the schematic in an earlier run (-2.05 to -0.10 mV). The model bench's block runs of the same five samples read op-amp offsets of -0.70 to +1.69 mV and comparator offsets of -1.96 to +0.78 mV, which the offset before zero subtraction holds; zero subtraction removes them, and the worst uncalibrated +0.35 V error, -1.06 counts, is the sample with the -4.59 mV offset.
+| Figure | Limit | tt | ss_cold | ff_hot | Margin | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| fast-range error at -0.3 V (counts) | ±2 at tt, ±3 at every corner | +0.06 | +0.13 | 0.00 | 1.94 at tt, 2.88 | extracted core | bda1986 | met |
+| fast-range error at +0.02 V (counts) | ±2 at tt, ±3 at every corner | +0.01 | +0.01 | +0.08 | 1.99 at tt, 2.93 | extracted core | bda1986 | met |
+| fast-range error at +0.35 V (counts) | ±2 at tt, ±3 at every corner | -0.06 | +0.06 | -0.06 | 1.94 at tt, 2.94 | extracted core | bda1986 | met |
+| fast-range error at +0.02 V, five mismatch samples (counts) | ±2 | -0.05 to +0.08 | | | 1.93 | extracted core | bda1986 | met |
+| fast-range error at +0.35 V, five mismatch samples, no calibration (counts) | ±2 | -1.06 to +0.88 | | | 0.94 | extracted core | bda1986 | met |
+| code(+0.35 V) + code(-0.35 V) after a calibration, five mismatch samples (counts) | ±0.25 | 0 to +0.125 | | | 0.125 | extracted core | bda1986 | met |
+| fast-range INL against the end points (LSB) | ≤ 1 | 0.036 | 0.072 | 0.016 | 0.93 | model | bda1986 | met |
+| slow-range INL against the end points (uV) | ≤ 49 | 13.4 | 12.3 | 14.7 | 34.3 | model | bda1986 | met |
+| slow-range INL against the end points (uV), stretch | ≤ 12 | 13.4 | 12.3 | 14.7 | | model | bda1986 | missed at every corner |
+| slow-range INL, five mismatch samples (uV) | ≤ 49 | 7.2 to 13.0 | | | 36.0 | model | bda1986 | met |
+| slow-range NMRR, 10 mV from 49.75 to 50.25 Hz on ±25 mV (dB) | ≥ 40 | 45.97 | 45.98 | 45.97 | 5.97 | model | bda1986 | met |
+| slow full-scale inputs that read OVER, every corner and five mismatch samples | 0 | 0 | 0 | 0 | | model | bda1986 | met |
+| model code less transistor code at +0.35 V (counts) | ±2 | +0.125 | 0 | 0 | 1.875 | model and extracted core | bda1986 | met |
+| op-amp gain with its integrator load, opamp_ac (dB) | ≥ 70 | 78.05 | 77.77 | 77.38 | 7.38 | extracted core | bda1986 | met |
+| op-amp phase margin with its integrator load, opamp_ac (degrees) | ≥ 60 | 83.28 | 88.60 | 77.48 | 17.48 | extracted core | bda1986 | met |
+| slow-range input noise, a .noise estimate (uV rms) | ≤ 20 | 10.26 | 11.55 | 9.20 | 8.45 | extracted core | bda1986 | met |
+| analog supply current while converting (uA) | ≤ 300 | 134.6 | | | 165.4 | extracted core | bda1986 | met |
+| charge reaching C_INT after a REFP phase (counts) | ±0.05 | -0.0165 | -0.0161 | -0.0156 | 0.034 | extracted core | bda1986 | met |
+| charge reaching C_INT after a REFN phase (counts) | ±0.05 | -0.0163 | -0.0160 | -0.0155 | 0.034 | extracted core | bda1986 | met |
+| offset before zero subtraction, five mismatch samples (mV) | ±2 (stretch) | -4.59 to +2.64 | | | | extracted core | bda1986 | missed in three samples |
+| offset after zero subtraction at +0.02 V (mV) | reported | +0.02 | +0.02 | +0.12 | | extracted core | bda1986 | |
+| controller testbench failures | 0 | 0 | | | | RTL in Icarus | bda1986 | met |
+| controller outputs unknown after reset | 0 | 0 | | | | RTL in Icarus | bda1986 | met |
+| controller routing and antenna violations | 0 | 0 | | | | OpenROAD flow | bda1986 | met |
+| controller worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 88.282 | | | 88.282 | OpenROAD flow | bda1986 | met |
+| controller worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.118 | | | 0.118 | OpenROAD flow | bda1986 | met |
 
-The slow range is not simulated end to end on transistors. Its INL, NMRR and full-scale rows come from the behavioural model in `model/`, whose parameters come from six short block runs (`benches/model/`) on the same run's netlists at the same corner: the op-amp's offset, gain, bandwidth and swing with the integrator load, each drive path's current into SUM with SUM and INT held, the leakage into SUM across INT's swing, C_INT and the charge of each switch edge from reference pulses through each range resistor, and the comparator's offset, decision delay, preamp bandwidth and noise. It applies the kit's resistor temperature coefficient by hand and runs the controller's own arithmetic, calibration included (`tests/test_model.py` checks the coefficient, the controller arithmetic and a clipped integrator). The INL is taken after the model's own calibration on the transfer between code transitions, against the end points (the row) and the best-fit line (8.1, 10.2 and 8.7 uV slow, 0.039, 0.054 and 0.020 LSB fast); the comparator noise is left out of it and printed alone as 4.0 to 4.3 uV rms of a slow result over 16 seeded 20 ms records. The NMRR is the worst over 8 phases, 5 frequencies from 49.75 to 50.25 Hz and both full-scale inputs, and sits on the sinc's 45.98 dB at 49.75 Hz. The agreement bench runs the deck of conv_p350 on the same netlists and the model at each corner. The slow-range INL misses its 12 uV stretch row because one unit of the calibration's slope error moves it by about 6 uV and the residue measures the slope error to that unit only (`signoff/pending`, slow_inl_stretch).
+The fast-range errors are the code after zero subtraction less the ideal code, (VIN - VCM)/0.4 V·256, with the controller's typical calibration values from RST_N and no calibration run. The calibration row runs one first. The model bench's block runs of the same five mismatch samples read op-amp offsets of -0.70 to +1.69 mV and comparator offsets of -1.96 to +0.78 mV, which the offset before zero subtraction holds. Zero subtraction removes them, and the worst uncalibrated +0.35 V error, -1.06 counts, is the sample with the -4.59 mV offset.
 
-The controller's self-checking testbench (`benches/logic/`) compares every CODE, OVER and DONE with its own arithmetic and every phase length with the plan, over both ranges, T2 at and one count below both limits, T3 counts up to 48 and 112, over-range at both ends, a START during a result and during a calibration, calibrations on a known slope ratio and known lags, and RST_N in mid-conversion; the reset test checks 29 output bits at every edge from reset on. It found every fast magnitude half a sixteenth low, which the controller's arithmetic in 32nds now corrects (`doc/design_notes.md`). The stock OpenROAD flow (`flow/`) builds the controller on sky130hd, 2,384 cells on a 225 um square, with CORNERS = slow fast and a 5 % derate in its constraints and in the slack report; the slow corner's worst setup slack is 88.28 ns and the fast corner's worst hold slack 0.118 ns.
+The slow range is not simulated end to end on transistors. Its INL, NMRR and full-scale rows come from the behavioural model in `model/`, whose parameters come from six short block runs (`benches/model/`) on the same run's netlists at the same corner: the op-amp's offset, gain, bandwidth and swing with the integrator load, each drive path's current into SUM with SUM and INT held, the leakage into SUM across INT's swing, C_INT and the charge of each switch edge from reference pulses through each range resistor, and the comparator's offset, decision delay, preamp bandwidth and noise. It applies the kit's resistor temperature coefficient by hand and runs the controller's own arithmetic, calibration included (`tests/test_model.py` checks the coefficient, the controller arithmetic and a clipped integrator). The INL is taken after the model's own calibration on the transfer between code transitions, against the end points (the row) and the best-fit line (8.1, 10.2 and 8.7 uV slow, 0.039, 0.054 and 0.020 LSB fast, in bda1986). The comparator noise is left out of it and printed alone as 4.0 to 4.3 uV rms of a slow result over 16 seeded 20 ms records. The NMRR is the worst over 8 phases, 5 frequencies from 49.75 to 50.25 Hz and both full-scale inputs, and sits on the sinc's 45.98 dB at 49.75 Hz. The agreement bench runs the deck of conv_p350 on the same netlists and the model at each corner. The slow-range INL misses its 12 uV stretch row because one unit of the calibration's slope error moves it by about 6 uV, and the residue measures the slope error to that unit only (pending list, slow_inl_stretch).
 
-The same run also holds the plan's block budgets, each met at all three corners: drive-path Ron at most 684 Ω with a spread of 348 Ω (limits 2 kΩ and 0.9 kΩ), the REFP path less the REFN path -32 to -49 Ω (limit ±200 Ω), a comparator decision within 3.4 ns for 50 uV (limit 20 ns) with no wrong decision, and 0.24 uV left on C_INT 16 clocks after a reset from an over-range (limit 5 uV). The planted faults were caught: miller_wrong_node by the phase margin, vin_pfet_gate_on_supply (the input gate's pfet with its gate on VDDA) by the model's fast-range INL, and t1_one_clock_short by the controller's testbench. The block benches also ran at the crossings of supply, temperature and passives, outside CI, with every row met (`doc/crossings.md`). The datasheet (`doc/datasheet.md`) has the plots.
+The controller's self-checking testbench (`benches/logic/`) compares every CODE, OVER and DONE with its own arithmetic and every phase length with the plan, over both ranges, T2 at and one count below both limits, T3 counts up to 48 and 112, over-range at both ends, a START during a result and during a calibration, calibrations on a known slope ratio and known lags, and RST_N in mid-conversion. The reset test checks 29 output bits at every edge from reset on. The testbench found every fast magnitude half a sixteenth low, which the controller's arithmetic in 32nds now corrects (design notes, Fast magnitude half a sixteenth low). The stock OpenROAD flow (`flow/`) builds the controller on sky130hd, 2,384 cells on a 225 um square, with CORNERS = slow fast and a 5 % derate in its constraints and in the slack report. In bda1986 the slow corner's worst setup slack is 88.28 ns and the fast corner's worst hold slack 0.118 ns.
+
+bda1986 also holds the plan's block budgets, each met at all three corners: drive-path Ron at most 684 Ω with a spread of 348 Ω (limits 2 kΩ and 0.9 kΩ), the REFP path less the REFN path -32 to -49 Ω (limit ±200 Ω), a comparator decision within 3.4 ns for 50 uV (limit 20 ns) with no wrong decision, and 0.24 uV left on C_INT 16 clocks after a reset from an over-range (limit 5 uV). The planted faults were caught: miller_wrong_node by the phase margin, vin_pfet_gate_on_supply (the input gate's pfet with its gate on VDDA) by the model's fast-range INL, and t1_one_clock_short by the controller's testbench. The block benches also ran once at the crossings of supply, temperature and passives, in the `make crossings` run of 2026-12-25, 03:18 UTC, outside CI, with every row met (Crossings, Results). The datasheet has the plots (taper-slope datasheet, Plots).
 
 ## Layout
 
 ![integrator core](doc/integrator_layout.png)
 
-The integrator core is drawn by one Magic Tcl script, `layout/integrator.tcl`, from the kit's device generators, with every wire placed by coordinates: the 8 × 8 array of C_INT's cap_mim_m3_1 units on the left, with bottom plates on INT and SUM's straps above; the 17 res_xhigh_po units and their two dummies, with R_FAST's unit in the middle of R_SLOW's; the op-amp rows with the input pair and the mirror each as an ABBA or BAAB quad between dummies; the reset and range switches; and the compensation capacitor at the lower right. The core covers 111,562.5 um². In the run above, `signoff run signoff/integrator.toml` read no DRC violation, an LVS match of 134 devices and 10 ports, 6936 fF of extracted wiring capacitance, a core phase margin of 77.5 to 88.8 degrees (the core_ac bench at the three corners), and caught the planted fault sum_strap_via_missing by LVS (port SUM lacks one res_xhigh_po end); these figures are from that run's report.json. The plot is drawn from the GDS by `doc/plot_layout.py` with KLayout's Python module. The GDS itself is built by `make gds` and never committed.
+The integrator core is drawn by one Magic Tcl script, `layout/integrator.tcl`, from the kit's device generators, with every wire placed by coordinates: the 8 × 8 array of C_INT's cap_mim_m3_1 units on the left, with bottom plates on INT and SUM's straps above; the 17 res_xhigh_po units and their two dummies, with R_FAST's unit in the middle of R_SLOW's; the op-amp rows with the input pair and the mirror each as an ABBA or BAAB quad between dummies; the reset and range switches; and the compensation capacitor at the lower right. The core covers 111,562.5 um². In bda1986, `signoff run signoff/integrator.toml` read no DRC violation, an LVS match of 134 devices and 10 ports, and 6936 fF of extracted wiring capacitance. Its core_ac bench, the core alone with a bench bias and the comparator's input as load, read a phase margin of 77.5 to 88.8 degrees over the three corners, and LVS caught the planted fault sum_strap_via_missing (port SUM lacks one res_xhigh_po end). These figures are from that run's report.json. The plot is drawn from the GDS by `doc/plot_layout.py` with KLayout's Python module, and the GDS itself is built by `make gds` and never committed.
 
 ## Use
 
+On a machine with the tools listed below, a fresh clone needs no set-up of its own. Each target builds what it needs first (the controller for Icarus, the integrator's GDS, and a venv in `build/venv` with the packages pinned in `requirements.txt`), so these two commands run as they stand:
+
 ```
-make typ        # one fast-range conversion of +0.35 V at typical: code, ideal code and error
+make typ        # the main job: one fast-range conversion of +0.35 V at typical, printing code, ideal code and error
+make test       # the pytest tests of the model, its measurements and the noise estimate
+```
+
+The other targets follow.
+
+```
 make gds        # draw the integrator core with Magic into build/gds/integrator.gds
 make layout     # draw the core, sign it off (signoff/integrator.toml), then make corners on it
-make check      # build, pytest, draw the core, then signoff run on each configuration in signoff/
 make corners    # -0.3, +0.02 and +0.35 V at every corner, then five mismatch samples
+make check      # build, pytest, draw the core, then signoff run on each configuration in signoff/
 make crossings  # the block benches at the crossings of supply, temperature and passives, outside CI
 make model ARGS='--range slow --inl'    # the behavioural model's INL at CORNER (default tt), plot in build/model/plots
 make nmrr ARGS='--f 49.75:50.25'        # the model's slow-range NMRR over a band, plot in build/model/plots
@@ -96,9 +108,36 @@ make nmrr ARGS='--f 49.75:50.25'        # the model's slow-range NMRR over a ban
 
 `make model` and `make nmrr` take their parameters from one run of the model bench at CORNER (`signoff sim` into build/model), made once and then reused.
 
-`.ci/run` installs what it needs, checks that ngspice, Icarus, signoff, Magic, netgen, KLayout, Yosys and OpenROAD are on the path and that `$FLOW_HOME` holds the OpenROAD flow, and runs `make check`. It fails on SIGNOFF FAIL or SIGNOFF ERROR of any configuration.
+`.ci/run` installs what it needs, checks that ngspice, Icarus, signoff, Magic, netgen, KLayout, Yosys and OpenROAD are on the path and that `$FLOW_HOME` holds the OpenROAD flow, and runs `make check`. It fails on SIGNOFF FAIL or SIGNOFF ERROR of any configuration. Only a run whose last line is SIGNOFF PASS is signed off.
 
-Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), Icarus Verilog 13, Magic, netgen and KLayout with its Python module, OpenROAD-flow-scripts in `$FLOW_HOME` with its Yosys (read_slang built in) and OpenROAD, the SKY130 PDK under `$PDK_ROOT/sky130A`, Python 3.11 with the packages pinned in `requirements.txt` (`.ci/run` installs them in `build/venv`), and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, `make check` ends SIGNOFF OPEN.
+Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), Icarus Verilog 13, Magic, netgen and KLayout with its Python module, OpenROAD-flow-scripts in `$FLOW_HOME` with its Yosys (read_slang built in) and OpenROAD, the SKY130 PDK under `$PDK_ROOT/sky130A`, Python 3.11 with venv, and `signoff`, the project's sign-off command.
+
+The datasheet plots are drawn from the run folder of a sign-off of `signoff/taper_slope.toml`, and the layout plot from the GDS, each with the commit and the date of the run that made its data:
+
+```
+build/venv/bin/python doc/plot_datasheet.py build/signoff/taper_slope --commit COMMIT --date YYYY-MM-DD
+$PYTHON_EXE doc/plot_layout.py build/gds/integrator.gds doc/integrator_layout.png --commit COMMIT --date YYYY-MM-DD
+```
+
+## Run times
+
+Each conversion bench runs one zero and one signal conversion on one core. The plan's second phase sets the budgets of the right-hand column (the plan, Second phase: Simulation cost), and a fast result at ss_cold has a budget of 5 minutes of one core. The two runs below ran on 8 cores of the same machine. bf6237f changes only documents and one unused import against bda1986, gave the same value for every row and sample and ended SIGNOFF PASS for both configurations, but every run in it took about a quarter longer.
+
+| Figure | bda1986 | bf6237f | Budget |
+|---|---|---|---|
+| conv_p350 at tt, ss_cold and ff_hot (s) | 323, 326, 314 | 407 at ss_cold | 300 at ss_cold |
+| conversion runs as a whole (s) | 224 to 330 | | |
+| each calibration run, the longest (s) | 1263 to 1322 | 1560 to 1665 | 900 |
+| each model bench run (s) | 153 to 174 | | |
+| each agreement run (s) | 505 to 518 | | |
+| controller flow, two threads (s) | 335 | | |
+| controller testbenches (s) | 16 | | |
+| simulation summed over the converter's sign-off (min) | 260 | 323 | 180 |
+| planted faults, after the rows (min) | 6.1 | | |
+| whole `.ci/run` on 8 cores, wall time (min) | 43.1 | 53.0 | 30 |
+| whole `.ci/run` on 2 cores, wall time (min) | not run | not run | 110 |
+
+The run of 4491f74 measured conv_p350 at 310 s at ss_cold and the whole `.ci/run` at 42.1 minutes, and a fresh-clone CI run of 9f2cd81 ended SIGNOFF PASS for both configurations, with every figure as above, in 46.4 minutes. A model bench run is mostly its drive_step block run, and an agreement run mostly its transistor conversion. The 260 minutes of simulation in bda1986 alone fill 8 cores for 32.5 minutes, so the 30-minute aim cannot be met with these benches on 8 cores however the runs are ordered. Both misses stand in the pending list (conversion_cpu_time, ci_wall_time), with their attempts in the design notes (Conversion bench CPU time, Calibration bench length).
 
 ## Layout of the repository
 
@@ -111,9 +150,5 @@ Tools needed: ngspice 45 with d_cosim and its Icarus Verilog interface (ivlng), 
 | `benches/` | ngspice testbenches, named as the rows they feed; `benches/model/` holds the model's block runs and `benches/logic/` the controller's SystemVerilog testbench and reset test |
 | `model/` | the behavioural model (block runs, parameters, converter, controller arithmetic, INL and NMRR measurement, agreement bench) and the noise estimate that follows the noise bench |
 | `signoff/` | the sign-off configurations of the converter and of the drawn core, their locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, the design notes, the crossings, and the layout plot with its script |
+| `doc/` | the datasheet, the design review table, the design notes, the crossings, and the plots with their scripts |
 | `tests/` | pytest tests and the planted faults |
-
-## Run times
-
-From the run above. Each conversion bench runs one zero and one signal conversion on one core. conv_p350 took 323 s at tt, 326 s at ss_cold and 314 s at ff_hot, and the conversion runs as a whole 224 to 330 s, so a fast result at ss_cold misses the plan's budget of 5 minutes by 26 s (`signoff/pending`, conversion_cpu_time; the run of 4491f74 measured 310 s). Each calibration run took 1263 to 1322 s, against signoff's 30-minute time-out for one run. A model bench run takes 153 to 174 s, mostly its drive_step block run, and an agreement run 505 to 518 s with its transistor conversion. The flow took 335 s on two threads and the controller's testbenches 16 s. The whole `.ci/run` took 43.1 minutes of wall time (42.1 for 4491f74), against an aim of 30, with 260 minutes of simulation summed over the runs of the converter's sign-off. Those alone fill 8 cores for 32.5 minutes, so the aim cannot be met with these benches on 8 cores however the runs are ordered (`signoff/pending`, ci_wall_time). The planted faults took another 6.1 minutes after the rows. A third fresh-clone run, of commit bf6237f (09:39 to 10:32 UTC), which changes only documents and one unused import, gave the same value for every row and sample and ended SIGNOFF PASS for both configurations, but every run took about a quarter longer on the same machine (conv_p350 407 s at ss_cold, each calibration run 1560 to 1665 s, 323 minutes of simulation in all), and the whole run 53.0 minutes.

@@ -4,7 +4,7 @@ Each entry is a design failure met while building taper-slope, with its cause an
 
 ## Op-amp gain with the integrator load
 
-A follower test of the first op-amp showed 84 to 87 dB, but the gain with the integrator load was only 72.6 dB. The follower result was inflated by common-mode gain. The real limits were the lvt input pair, whose gm/gds is only about 100 at L = 2 um, and a second stage with a gain of 45. The driver became four 40/2 lvt pfets at 60 uA, with 8/4 mirror loads so that the driver's Vsg matches the mirror's. opamp_ac then read 78.1 dB at tt and at least 77.4 dB at the locked corners (opamp_ac, `signoff sim` at each corner).
+A follower test of the first op-amp showed 84 to 87 dB, but the gain with the integrator load was only 72.6 dB. The follower result was inflated by common-mode gain. The real limits were the lvt input pair, whose gm/gds is only about 100 at L = 2 um, and a second stage with a gain of 45. The driver became four 40/2 lvt pfets at about 60 uA, with 8/4 mirror loads that bring the driver's Vsg near the mirror's. At tt on the schematic the driver's Vsg is 0.64 V against the mirror's 0.69 V, and it runs in moderate inversion, at a gm/Id of 9.8 with vsg − vth of 0.17 V and 16.4 uA a device (the operating point of opamp_ac at tt, commit 9f2cd81, outside CI). opamp_ac then read 78.05 dB at tt and at least 77.38 dB at the locked corners on the extracted core, in the fresh-clone CI run of bda1986.
 
 ## First-stage headroom
 
@@ -28,7 +28,7 @@ At ff_hot a +50 uV input was decided low every time. The latch outputs were load
 
 ## Noise estimate referred through the real integrator gain
 
-The first noise run read 37.6 uV rms at tt, against a budget of 11.7. It referred the core's noise to DRIVE through the simulated signal gain, which collapses above the op-amp's bandwidth, so the wideband op-amp noise at INT was counted as an input density rising with f squared. The core is now observed at the preamp output that INT drives, which band-limits it as a decision does, and referred through the preamp gain and the ideal integrator 1/(2 pi f RC). The noise bench then read 8.8 uV at tt, 11.1 uV at ss_cold and 8.8 uV at ff_hot (`signoff sim signoff/taper_slope.toml noise` at each corner).
+The first noise run read 37.6 uV rms at tt, against a budget of 11.7. It referred the core's noise to DRIVE through the simulated signal gain, which collapses above the op-amp's bandwidth, so the wideband op-amp noise at INT was counted as an input density rising with f squared. The core is now observed at the preamp output that INT drives, which band-limits it as a decision does, and referred through the preamp gain and the ideal integrator 1/(2 pi f RC). The noise bench now reads 9.83 uV at tt, 11.11 uV at ss_cold and 8.78 uV at ff_hot on the schematic (`signoff sim signoff/taper_slope.toml noise --schematic` at each corner, commit 9f2cd81, outside CI), and 10.26, 11.55 and 9.20 uV on the extracted core in the CI run of bda1986.
 
 ## R_SLOW read high by the op-amp offset
 
@@ -44,9 +44,9 @@ Inside a `let`, ngspice reads `>` as output redirection, so the first conversion
 
 ## A constant half count in every fast conversion
 
-T3 read 25 to 38 clocks in the first conversion benches, against at most about 26 expected from an overshoot of up to one and a half counts, so each magnitude was about half a count too large. The constant cancelled when the zero and signal conversions shared a polarity (-0.3 V read -0.5 count at tt) and doubled when they did not (+0.02 V read -0.99 and +0.35 V read -0.875 at tt). The waveform of a +0.02 V conversion at tt showed two causes. When the REFP path opened at the end of the zero conversion's T2, nothing held DRIVE, which was kicked to 1.77 V; the floating outer end of R_FAST (about 50 fF) followed, and its charge moved INT 0.55 mV beyond its ramp after the count had stopped. After REFN opened at the end of the signal's T2, DRIVE went to 0.08 V and INT moved about 0.85 mV. That charge always continues the deintegration. The second cause is R_SLOW itself, a 16-section ladder of about 0.4 pF in the kit's model, whose output lags by R·C/6, about 3.5 clocks at tt, so every T3 runs long by a fixed amount.
+T3 read 25 to 38 clocks in the first conversion benches, against at most about 26 expected from an overshoot of up to one and a half counts, so each magnitude was about half a count too large. The constant cancelled when the zero and signal conversions shared a polarity (-0.3 V read -0.5 count at tt) and doubled when they did not (+0.02 V read -0.99 and +0.35 V read -0.875 at tt). The waveform of a +0.02 V conversion at tt showed two causes. When the REFP path opened at the end of the zero conversion's T2, nothing held DRIVE, which was kicked to 1.77 V; the floating outer end of R_FAST (about 50 fF) followed, and its charge moved INT 0.55 mV beyond its ramp after the count had stopped. After REFN opened at the end of the signal's T2, DRIVE went to 0.08 V and INT moved about 0.85 mV. That charge always continues the deintegration. The second cause was taken to be R_SLOW's own lag, first estimated at 3.5 clocks from a ladder of 0.4 pF. The kit's model carries only the body's area capacitance, about 5 fF a unit with half at each end, which predicts R·C/6 of about 0.7 clock. The drive_step block runs of the model bench read R_SLOW's lag as +0.60 clock on the schematic at tt and −0.32 to −0.17 clocks on the extracted core over the three corners (commit 9f2cd81, outside CI). Whatever its size, a lag makes every T3 long by a fixed amount.
 
-The controller now returns DRIVE to VCM through the matrix whenever no drive phase runs, keeps the selected range resistor connected to SUM from the end of reset to the end of the conversion, and moves the fast range from R_FAST to R_SLOW only in a two-clock settle phase with DRIVE at VCM. The drive_release bench measures the charge that still reaches C_INT after a drive phase ends. The lag is measured by the calibration's two forced zero conversions and subtracted by the controller, with the typical value of the calibration bench at tt (2k = -2 sixteenths, and a slope error of 4 sixteenths) as the default after RST_N. In the fresh-clone CI run of 2026-12-25, on the extracted core and without a calibration run, -0.3, +0.02 and +0.35 V read +0.06, +0.01 and -0.06 counts at tt and at most 0.13 counts at any corner, and drive_release read -0.016 counts for each polarity.
+The controller now returns DRIVE to VCM through the matrix whenever no drive phase runs, keeps the selected range resistor connected to SUM from the end of reset to the end of the conversion, and moves the fast range from R_FAST to R_SLOW only in a two-clock settle phase with DRIVE at VCM. The drive_release bench measures the charge that still reaches C_INT after a drive phase ends. The lag is measured by the calibration's two forced zero conversions and subtracted by the controller, with the typical values of the calibration bench at tt as the default after RST_N (a slope error of 4 sixteenths, and a lag 2k of −1 sixteenth since the arithmetic moved to 32nds, as Fast magnitude half a sixteenth low describes). In the fresh-clone CI run of bda1986, on the extracted core and without a calibration run, -0.3, +0.02 and +0.35 V read +0.06, +0.01 and -0.06 counts at tt and at most 0.13 counts at any corner, and drive_release read -0.016 counts for each polarity.
 
 ## Integrator read at the end of T1
 
@@ -58,7 +58,21 @@ The first drawn core had 21 KLayout DRC errors and 63 Magic markers, all of meta
 
 ## Extraction of the wiring under the MIM plates
 
-Magic's extraction of the drawn core gives 6936 fF of wiring capacitance, 4.45 pF of it from SUM to INT and 0.26 pF from INT to the compensation node. That is the metal 4 top-plate straps over metal 3 under the MIM top plates, about 48,100 um2 at 84 aF/um2. The kit's extraction rules place the MIM plane outside the metal stack, so metal 4 over a capacitor's bottom plate counts as wire capacitance even though the plate between them screens it. C_INT and the compensation capacitor therefore read about 4.5 % high in every extracted run: at tt the fast RC is 104.55 us extracted against 100.09 us on the schematic, the phase margin 83.28 against 85.8 degrees, and the noise estimate 10.26 against 9.83 uV (core_ac and opamp_ac, `signoff sim` at tt, outside CI). The circuit is unchanged. The extracted figures are the ones held by the rows. They err on the cautious side for the phase margin and the noise, and on the optimistic side for the integrator swing, whose RC may be up to 4.5 % smaller than read.
+Magic's extraction of the drawn core gives 6936 fF of wiring capacitance, 4.45 pF of it from SUM to INT and 0.26 pF from INT to the compensation node. That is the metal 4 top-plate straps over metal 3 under the MIM top plates, about 48,100 um2 at 84 aF/um2. The kit's extraction rules place the MIM plane outside the metal stack, so metal 4 over a capacitor's bottom plate counts as wire capacitance even though the plate between them screens it. C_INT and the compensation capacitor therefore read about 4.5 % high in every extracted run: at tt opamp_ac reads a fast RC of 104.55 us extracted against 100.09 us on the schematic and a phase margin of 83.28 against 85.80 degrees, core_ac a phase margin of 83.34 against 85.86 degrees, and the noise bench 10.26 against 9.83 uV (`signoff sim` at tt with and without --schematic, commit 9f2cd81, outside CI). The circuit is unchanged. The extracted figures are the ones held by the rows. They err on the cautious side for the phase margin and the noise, and on the optimistic side for the integrator swing, whose RC may be up to 4.5 % smaller than read.
+
+## Substrate term of the range resistors
+
+The kit's res_xhigh_po scales its body resistance by the voltage from its second terminal, r1, to the substrate. A lone unit at tt with one end held at 0.9 V read 1.00022 MΩ with r1 driven to 0.5 V and 0.99979 MΩ at 1.3 V, about −540 ppm/V, and 1.000004 to 1.000005 MΩ over the same sweep with the ends swapped (a DC run of ngspice on the kit's models, outside CI). The schematic places r1 of every unit on its inner end, so R_FAST's body sees only SUM. In the drawn core every unit's r0 is its top end (`signoff extract` of commit 9f2cd81), which puts R_FAST's r1 on fast_end and alternates R_SLOW's units, and LVS does not compare the ends.
+
+The calibration measures the REFP and REFN currents through R_FAST and corrects the slow range by the same ratio, so a difference between the two resistors' asymmetries reaches the slow range. The model bench at tt on commit 9f2cd81 (`signoff sim`, outside CI) read these figures.
+
+| Core | REFP over REFN current, R_FAST (ppm) | the same, R_SLOW (ppm) | slope error | slow-range INL (uV) |
+|---|---|---|---|---|
+| schematic | 83 | 224 | 5 | 1.5 |
+| schematic with every unit turned as drawn | 505 | 236 | 4 | 5.3 |
+| extracted | 505 | 236 | 3 | 13.4 |
+
+The turned schematic reproduces the extracted core's currents exactly, so the orientation alone makes the calibration correct the slow range by about 270 ppm (1.1 units of the slope error) more than R_SLOW needs. The rest of the extracted core's INL comes from differences not yet separated, among them R_SLOW's lag, which reads −0.26 clock on the extracted core against +0.60 on both schematics. The layout and the schematic are unchanged so far, and the slow-range INL's stretch row stays missed.
 
 ## Simulator tolerance of the conversion benches
 
@@ -70,13 +84,13 @@ The plan allows 5 minutes of one core for a fast result at ss_cold. With a 10 ns
 
 With the drawn core extracted, the fresh-clone CI run of commit f9feaff on 2026-12-25 measured conv_p350 at 357 s at ss_cold and 380 s at tt, 50 to 60 s more than on the schematic, because the extracted integrator adds 271 wiring capacitors and their nodes; the run of commit 753141f the same day measured 383 s and 394 s with the same codes. The runs of commits 4491f74 and bda1986 later that day measured 310 and 326 s at ss_cold with the same codes, on a machine running other benches beside them.
 
-Two more attempts were run on conv_p350 at ss_cold with `signoff sim`, outside CI, three variants at a time on an otherwise idle machine. Attempt 2 raised the step limit: the whole `signoff sim` took 355 s at 20 ns, 356 s at 40 ns with the same code, and 362 s at 80 ns with one T3 clock more, so the limit no longer sets the step count, which the clock edges and the controller's events do. Attempt 3 changed the integration, timed from the deck to the end of its log: the unchanged deck took 424 s in that round, reltol = 2e-3 took 337 s with the same code, and the gear method 490 s with the same code. The unchanged deck's own time thus moved by 20 % between the two rounds, as much as any variant gained. The looser reltol was not taken, because the comparator already decides on the integration error within about ±100 uV of its threshold at the default tolerance, and no bench yet shows its accuracy at 2e-3. The row stays in `signoff/pending`.
+Two more attempts were run on conv_p350 at ss_cold with `signoff sim`, outside CI, three variants at a time on an otherwise idle machine. Attempt 2 raised the step limit: the whole `signoff sim` took 355 s at 20 ns, 356 s at 40 ns with the same code, and 362 s at 80 ns with one T3 clock more, so the limit no longer sets the step count, which the clock edges and the controller's events do. Attempt 3 changed the integration, timed from the deck to the end of its log: the unchanged deck took 424 s in that round, reltol = 2e-3 took 337 s with the same code, and the gear method 490 s with the same code. The unchanged deck's own time thus moved by 20 % between the two rounds, as much as any variant gained. The looser reltol was not taken, because the comparator already decides on the integration error within about ±100 uV of its threshold at the default tolerance, and no bench yet shows its accuracy at 2e-3. The row stays in the pending list.
 
 ## Calibration bench length
 
-The plan counted a calibration bench at about twice a conversion bench. The bench runs the calibration (four conversions, about 1470 clocks at tt) and then two results (about 1700 clocks), with a wait between them, about 3400 clocks in all against about 870 for a conversion bench, so it takes four times as long: 1331 s alone at tt (`signoff sim signoff/taper_slope.toml calibration --corner tt`, outside CI) and 1603 to 1632 s for each of the five mismatch samples in the fresh-clone CI run of 2026-12-25, close to signoff's 30-minute time-out for one run. Those five runs also set the end of that CI run, 42.9 minutes against the aim of 30 (`signoff/pending`, ci_wall_time), because they started about 13 minutes in. One attempt: the calibration bench was listed first among the benches of the sign-off configuration, and a fresh-clone CI run of that commit (79dc398) still started the conversion runs first and the calibration runs only after them; it was stopped after about 5 minutes, and the order was put back. signoff appears to start runs in the order of the rows, and the calibration row is one of the project's, which follow the locked rows of the included limits file.
+The plan counted a calibration bench at about twice a conversion bench. The bench runs the calibration (four conversions, about 1470 clocks at tt) and then two results (about 1700 clocks), with a wait between them, about 3400 clocks in all against about 870 for a conversion bench, so it takes four times as long: 1331 s alone at tt (`signoff sim signoff/taper_slope.toml calibration --corner tt`, outside CI) and 1603 to 1632 s for each of the five mismatch samples in the fresh-clone CI run of commit f9feaff on 2026-12-25, close to signoff's 30-minute time-out for one run. Those five runs also set the end of that CI run, 42.9 minutes against the aim of 30 (pending list, ci_wall_time), because they started about 13 minutes in. One attempt: the calibration bench was listed first among the benches of the sign-off configuration, and a fresh-clone CI run of that commit (79dc398) still started the conversion runs first and the calibration runs only after them; it was stopped after about 5 minutes, and the order was put back. signoff appears to start runs in the order of the rows, and the calibration row is one of the project's, which follow the locked rows of the included limits file.
 
-In the fresh-clone CI run of commit 4491f74, which added the model, agreement, controller and flow benches, the calibration runs took 1163 to 1201 s, started 15.6 to 16.6 minutes in, and the whole run took 42.1 minutes. Attempt 2: the calibration row was moved ahead of every other project row. In the run of commit bda1986 the calibration runs started 9 to 15 minutes in, but the run took 43.1 minutes, because the machine was never idle. Its runs add up to 260 minutes of simulation (each calibration run 21 to 22 minutes, each agreement run 8.5, each conversion run 4 to 5.5), which is 32.5 minutes of all 8 cores before the planted faults (6.1 minutes more) and the layout's sign-off. The aim of 30 minutes therefore needs shorter benches or more cores, not another order, and the row stays in `signoff/pending`.
+In the fresh-clone CI run of commit 4491f74, which added the model, agreement, controller and flow benches, the calibration runs took 1163 to 1201 s, started 15.6 to 16.6 minutes in, and the whole run took 42.1 minutes. Attempt 2: the calibration row was moved ahead of every other project row. In the run of commit bda1986 the calibration runs started 9 to 15 minutes in, but the run took 43.1 minutes, because the machine was never idle. Its runs add up to 260 minutes of simulation (each calibration run 21 to 22 minutes, each agreement run 8.5, each conversion run 4 to 5.5), which is 32.5 minutes of all 8 cores before the planted faults (6.1 minutes more) and the layout's sign-off. The aim of 30 minutes therefore needs shorter benches or more cores, not another order, and the row stays in the pending list.
 
 ## Fast magnitude half a sixteenth low
 
