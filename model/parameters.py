@@ -34,6 +34,8 @@ OPAMP_OFFSET_V = 20e-3
 GAIN_DB = (60.0, 120.0)
 BANDWIDTH_HZ = (0.5e6, 20e6)
 SWING_V = 0.3
+VCM_SHIFT_V = 1e-3
+SUM_MOVE_V = 1e-3
 LEAKAGE_A = 10e-12
 COMPARATOR_OFFSET_V = 10e-3
 PREAMP_GAIN = (5.0, 100.0)
@@ -173,11 +175,23 @@ def range_currents(blocks, range_):
     Each pin current was read with SUM where the op-amp held it, so the current that the same path
     would carry with SUM at HELD is found through the conductance that REFP and REFN give together.
     """
-    vcm = VCM + figure(blocks, "core_dc", f"vcm_shift_{range_}_v")
+    shift = figure(blocks, "core_dc", f"vcm_shift_{range_}_v")
+    if abs(shift) > VCM_SHIFT_V:
+        raise ParameterError(f"{range_} range: VCM lies {shift * 1e3:.3g} mV from its pad, more than the plausible "
+                             f"{VCM_SHIFT_V * 1e3:.0f} mV")
+    vcm = VCM + shift
     refp = figure(blocks, "core_dc", f"current_refp_{range_}")
     refn = figure(blocks, "core_dc", f"current_refn_{range_}")
     sum_refp = vcm + figure(blocks, "core_dc", f"sum_refp_{range_}_v")
     sum_refn = vcm + figure(blocks, "core_dc", f"sum_refn_{range_}_v")
+
+    # the op-amp holds SUM at its offset whichever path draws current
+    offset = figure(blocks, "core_dc", f"offset_{range_}_v")
+    for path, level in (("REFP", sum_refp), ("REFN", sum_refn)):
+        if abs(level - vcm - offset) > SUM_MOVE_V:
+            raise ParameterError(f"{range_} range: SUM moved {(level - vcm - offset) * 1e3:.3g} mV from the op-amp's "
+                                 f"offset with the {path} path closed, more than the plausible "
+                                 f"{SUM_MOVE_V * 1e3:.0f} mV")
     if not refp > 0 > refn:
         raise ParameterError(f"{range_} range: REFP must drive current into SUM and REFN out of it, "
                              f"read {refp:.4g} A and {refn:.4g} A")
@@ -267,6 +281,9 @@ def from_blocks(blocks):
 
     within("R_FAST", 1 / conductances["fast"], R_FAST_OHM, "MOhm", 1e-6)
     within("ratio of R_SLOW to R_FAST", conductances["fast"] / conductances["slow"], RATIO, "")
+    for path in ("refp", "refn"):
+        currents = [ranges[range_].path_current[path] for range_ in RANGES]
+        within(f"fast-to-slow ratio of the {path.upper()} current", currents[0] / currents[1], RATIO, "")
     if np.ptp(capacitance) > CAPACITANCE_SPREAD * np.mean(capacitance):
         raise ParameterError(f"C_INT read from the four reference ramps spreads over "
                              f"{np.ptp(capacitance) * 1e12:.3g} pF, more than {CAPACITANCE_SPREAD:.1%}")

@@ -117,6 +117,17 @@ def test_closing_lag_takes_its_share_of_t1():
     assert difference == pytest.approx(-0.875 * 16, abs=0.1)
 
 
+def test_fixed_closing_charge_shifts_every_result():
+    # lags of opposite sign on REFP and REFN leave half a count of fixed charge at the start of T1,
+    # which brings INT half a count nearer VCM as the same charge at its end does
+    early = ideal_blocks()
+    for path in ("refp", "refn"):
+        step = early["drive_step"][f"step_fast_{path}_v"]
+        early["drive_step"][f"lag_fast_{path}_clocks"] = -0.5 * abs(step) / step
+    difference = fast_code(converter_of(early), 0.35) - fast_code(ideal_converter(), 0.35)
+    assert difference == pytest.approx(-0.5 * 16, abs=0.1)
+
+
 def test_release_adds_its_share_of_t1():
     # a count released after each pulse adds 0.35 / 0.4 of a count to T1, so +0.35 V reads 14 sixteenths high
     released = ideal_blocks()
@@ -145,6 +156,12 @@ def test_comparator_offset_moves_the_zero_result(offset):
     assert zero.polarity == int(offset < 0)
     assert exact_result(zero, "fast") == pytest.approx(16 * offset / count_step, abs=0.1)
     assert abs(zero.magnitude - abs(zero.exact_magnitude)) <= 2
+
+
+def test_comparator_offset_from_the_block_run():
+    results = ideal_blocks()
+    results["comparator"]["offset_v"] = -1.5e-3
+    assert from_blocks(results).comparator_offset == -1.5e-3
 
 
 def test_preamp_lag_delays_the_t2_decision():
@@ -370,10 +387,37 @@ def spoiled(run, name, value):
     ("comparator", "offset_v", 30e-3, "comparator offset"),
     ("comparator_ac", "noise_rms_v", 2e-3, "comparator noise"),
     ("drive_step", "lag_slow_refp_clocks", 12.0, "lag"),
+    ("core_dc", "vcm_shift_slow_v", 5e-3, "VCM lies 5 mV from its pad"),
+    ("core_dc", "sum_refn_fast_v", 3e-3, "SUM moved 3 mV"),
+    ("core_leakage", "leakage_low_level_drop_v", None, "gave no leakage_low_level_drop_v"),
+    ("drive_step", "release_fast_refn_counts", None, "gave no release_fast_refn_counts"),
 ])
 def test_missing_or_implausible_figure_fails(run, name, value, message):
     with pytest.raises(ParameterError, match=message):
         from_blocks(spoiled(run, name, value))
+
+
+def test_reference_currents_far_from_a_ratio_of_16_fail():
+    # a common 2 nA on both slow paths leaves R_SLOW alone but puts the REFP ratio near 14.8
+    results = ideal_blocks()
+    for path in ("refp", "refn"):
+        results["core_dc"][f"current_{path}_slow"] += 2e-9
+    with pytest.raises(ParameterError, match="fast-to-slow ratio of the REFP current of 14.8"):
+        from_blocks(results)
+
+
+def test_ideal_reference_currents_have_a_ratio_of_16():
+    parameters = from_blocks(ideal_blocks())
+    for path in ("refp", "refn"):
+        ratio = parameters.ranges["fast"].path_current[path] / parameters.ranges["slow"].path_current[path]
+        assert ratio == pytest.approx(16, rel=1e-9)
+
+
+def test_missing_block_run_fails():
+    results = ideal_blocks()
+    del results["comparator_ac"]
+    with pytest.raises(ParameterError, match="no results of the block run comparator_ac"):
+        from_blocks(results)
 
 
 def test_capacitance_far_from_100_pf_fails():

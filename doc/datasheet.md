@@ -55,9 +55,12 @@ A closed reference path carries 0.4 V over R_FAST (400 nA at tt) or over R_SLOW 
 
 ## Electrical characteristics
 
-Typical figures are at tt (1.8 V, 27 C). Minimum and maximum are over the corners tt, ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low), or over five fixed-seed mismatch samples at tt where the conditions say so. Every figure comes from one run, which the table calls bda1986: `.ci/run` in a fresh clone of commit bda1986 on 2026-12-25, 08:29 to 09:12 UTC, on 8 cores. Both of its sign-off configurations ended SIGNOFF PASS.
+Typical figures are at tt (1.8 V, 27 C). Minimum and maximum are over the corners tt, ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, resistors and capacitors low), or over five fixed-seed mismatch samples at tt where the conditions say so. A row judged at one corner only gives its figure there. The limit column holds the limits of the sign-off configuration, with the corners where a limit holds at fewer than all three.
 
 In the source column, "extracted core" means that the integrator core is the netlist that the same run extracted from the drawn layout, while the bias, comparator and switch matrix are their schematics with the kit's devices. The run's `values.csv` marks these rows as schematic, because three of the four cells have no layout. "Schematic" means that no extracted netlist takes part. "Model" means the behavioural model, whose parameters come from block runs on the extracted core at the same corner in the same run. "RTL" and "flow" are the controller's testbench in Icarus and its stock OpenROAD flow on sky130hd.
+
+<!-- electrical characteristics: written by doc/plot_datasheet.py --table from a sign-off run -->
+Every figure of the table comes from one run, which the table calls bda1986: `.ci/run` in a fresh clone of commit bda1986 on 2026-12-25, 08:29 to 09:12 UTC, on 8 cores. Both of its sign-off configurations ended SIGNOFF PASS.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -97,15 +100,26 @@ In the source column, "extracted core" means that the integrator core is the net
 | controller worst setup slack (ns) | slow and fast corners, 5 % derate | | 88.28 | | ≥ 0 | flow | bda1986 |
 | controller worst hold slack (ns) | slow and fast corners, 5 % derate | | 0.118 | | ≥ 0 | flow | bda1986 |
 
-Every row meets its limit except two stretch rows. Three of the five mismatch samples miss the offset before zero subtraction, and the slow-range INL misses 12 uV at every corner. The fast-range errors are the code after zero subtraction less the ideal code, (VIN − VCM)/0.4 V·256, with the defaults of RST_N. The worst uncalibrated error at +0.35 V, −1.06 counts, is the mismatch sample with the −4.59 mV offset. The model's INL and NMRR are taken after the model's own calibration, on the transfer between code transitions, with the comparator's noise left out. Its slow-range INL is mostly a step at zero and a difference between the REFP and REFN slopes of about one unit of the slope error, which the calibration measures to that unit only (see the plot below). The VDDD current of the controller is not simulated.
+<!-- end of electrical characteristics -->
 
-The slow range is never simulated end to end on transistors, because its 41 ms result is the model's work. The kit gives res_xhigh_po a temperature coefficient of −1470 − 0.5·rs ppm/K (rs in Ω/sq), which ngspice drops, so the transistor benches show no temperature drift of RC. The conversion does not depend on RC, but the integrator swing does, so the model applies the coefficient by hand. The model bench of bda1986 gives these time constants and swings at full scale (INT less VCM at the end of T1).
+In bda1986 every row met its limit except two stretch rows. Three of the five mismatch samples missed the offset before zero subtraction, and the slow-range INL missed 12 uV at every corner. The fast-range errors are the code after zero subtraction less the ideal code, (VIN − VCM)/0.4 V·256, with the defaults of RST_N. The worst uncalibrated error at +0.35 V in bda1986, −1.06 counts, is the mismatch sample with the −4.59 mV offset.
+
+The model's INL and NMRR are taken on the transfer between code transitions, with the comparator's noise left out of the conversions. bda1986 calibrated the model once without noise and searched 8 interferer phases. The model bench of the current tree takes the worst INL over 20 calibrations made with the comparator's noise, as a part calibrates, and finds the worst interferer phase from two phases a quarter period apart, so its model rows are not comparable one for one with those of bda1986. The slow-range INL is mostly a step at zero and a difference between the REFP and REFN slopes of about one unit of the slope error, which the calibration measures to that unit only (see the plot below).
+
+The over-range rows, OVER set and CODE saturated after a fast conversion of −0.5 V at ff_hot, were added after bda1986 and have no figure from it. The VDDD current of the controller is not simulated.
+
+The slow range is never simulated end to end on transistors, because its 41 ms result is the model's work. The kit gives res_xhigh_po a temperature coefficient of −1470 − 0.5·rs ppm/K (rs in Ω/sq), which ngspice drops, so the transistor benches show no temperature drift of RC. The conversion does not depend on RC, but the integrator swing does, so the model applies the coefficient by hand.
+
+<!-- time constants and swings: written by doc/plot_datasheet.py --table from a sign-off run -->
+The model bench of bda1986 gives these time constants and swings at full scale (INT less VCM at the end of T1).
 
 | Corner | Temperature | RC fast | RC slow | Fast swing at ±0.4 V | Slow swing at ±25 mV |
 |---|---|---|---|---|---|
 | tt | 27 C | 104.0 us | 1.66 ms | 301 mV | 307 mV |
 | ss_cold | 0 C | 143.3 us | 2.29 ms | 219 mV | 222 mV |
 | ff_hot | 70 C | 71.2 us | 1.14 ms | 440 mV | 452 mV |
+
+<!-- end of time constants and swings -->
 
 The RC figures include the extracted wiring between the MIM plates' straps, which reads C_INT about 4.5 % high (design notes, Extraction of the wiring under the MIM plates), so the real swing at ff_hot may be up to that much larger. It stays inside the op-amp's output range of 0.35 to 1.45 V.
 
@@ -153,30 +167,34 @@ The slow T2 limit sits 704 counts above full scale to leave room for op-amp and 
 
 START, RANGE and CAL are taken through a two-stage synchroniser on falling edges of CLK, so they may change at any time, and START must stay high for at least one full period. The controller accepts a START on the third falling edge after the first one that sees START high. RANGE and CAL are read one full clock after the synchronised START edge, from their own sample one falling edge after the one that caught START, so a pin that changes together with START is never read stale. They may change together with START or less than one period after it, and must then hold until at least two periods after START rises. The accepting edge lowers DONE and raises BUSY, and the reset of the zero conversion begins. DONE rises, BUSY falls and CODE and OVER change together on one falling edge, at the end of the signal conversion's store phase.
 
-```
-CLK      __/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\_  ...  __/‾‾\__/‾‾\__/‾‾\_
-START    __/‾‾‾‾‾‾‾‾‾‾‾\________________  ...  ___________________
-RANGE    ==X== valid ===X===============  ...  ===================
-BUSY     _______________________/‾‾‾‾‾‾‾  ...  ‾‾‾‾‾‾‾‾‾‾‾\_______
-DONE     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______  ...  ___________/‾‾‾‾‾‾‾
-CODE     ========== previous ===========  ...  ===========X= new =
-           |t0|--------S--------|---- zero and signal ----|
-```
-
-The latency from the rising edge of START to the rising edge of DONE is
+Falling edges are numbered below from edge 0, the first that samples START high. RANGE and CAL are sampled on edge 1 and read on edge 3, where the request is taken.
 
 ```
-t = t0 + (S + C_zero + C_signal)·Tclk
+falling edge      0     1     2     3                      last
+CLK          ‾‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾  ...  ‾‾\__/‾‾\__/‾‾
+START        __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________  ...  _______________
+RANGE, CAL   ==X===== held =====X=============  ...  ===============
+BUSY         ______________________/‾‾‾‾‾‾‾‾‾  ...  ‾‾‾‾‾‾\________
+DONE         ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________  ...  ______/‾‾‾‾‾‾‾‾
+CODE, OVER   ============= previous =========  ...  ======X== new ==
+             |t0|<------------------ L clocks ------------>|
 ```
 
-where Tclk is 305.18 ns, t0 is the time from START to the next falling edge of CLK (0 to 1 period), S = 3 is the synchroniser's delay in falling edges, and C is the length of one conversion in clocks. From the phase table, a fast conversion lasts C = 16 + 256 + 1 + n2 + 2 + n3 + 1 clocks, or 16 + 256 + 1 + 288 + 1 when T2 reaches its limit, and a slow conversion C = 16 + 65536 + 1 + n2 + 1.
+The latency from the rising edge of START to the rising edge of DONE is t0 + L·Tclk, where Tclk is 305.18 ns and t0, the time from START to edge 0, lies between 0 and one period. L counts clocks from edge 0. A fast result takes L = 555 + (n2 + n3) of its zero conversion + (n2 + n3) of its signal conversion, and a conversion whose T2 reaches its limit is 2 clocks shorter, because it skips the settle phase. A slow result takes L = 131,111 + n2 of each conversion. A calibration ends when BUSY falls, after L = 499 + (n2 + n3) of each of its four steps. The 555, 131,111 and 499 clocks are the synchroniser's 3 clocks and the resets, T1, polarity, settle and store phases of the phase tables.
 
-| Range | Zero and signal conversion | Full-scale result, typical | Longest result |
+The controller's testbench in Icarus prints L for each of its cases. These figures are from its run on commit 71f3f7a (`signoff sim signoff/taper_slope.toml logic`, 2026-12-25), and the longest results follow from the phase limits.
+
+| Request | Case | L (clocks) | Latency |
 |---|---|---|---|
-| fast | 2 × (276 + n2 + n3) clocks | about 870 clocks, 265 us | 1222 + S clocks, 374 us |
-| slow | 2 × (65554 + n2) clocks | about 135,300 clocks, 41.3 ms | 140,708 + S clocks, 42.9 ms |
-
-The longest fast result has n2 = 287 and n3 = 48 in both conversions, and the longest slow result n2 = 4800. A calibration is four fast conversions with their own resets, so it lasts the sum of their C, with T1 of 256, 128, 16 and 16 clocks and the T3 limits of the calibration table, at most 2220 clocks after S.
+| fast result | 0 V | 591 | 180.4 us |
+| fast result | +0.35 V | 815 | 248.7 us |
+| fast result | signal T2 at its limit, OVER set | 860 | 262.4 us |
+| fast result | longest, n2 = 287 and n3 = 48 in both conversions | 1225 | 373.8 us |
+| slow result | +10 mV | 132,751 | 40.51 ms |
+| slow result | signal T2 at its limit, OVER set | 135,912 | 41.48 ms |
+| slow result | longest, n2 = 4800 in both conversions | 140,711 | 42.94 ms |
+| calibration | the testbench's case at typical figures | 981 | 299.4 us |
+| calibration | longest, every T2 at 287 and every T3 at its limit | 2223 | 678.4 us |
 
 A rising edge of START while BUSY is high during a result is ignored. One that arrives during a calibration is kept, with the RANGE and CAL read for it, and served when the calibration ends, so BUSY stays high between the two. The controller's flow times CMP as arriving up to 61 ns (a fifth of a period) after a rising edge of CLK, and every output as needed 61 ns before the next rising edge. START, RANGE and CAL enter only through the synchroniser, and RST_N is asynchronous and released into an idle controller whose next state is its reset state, so the flow does not time these four pins.
 
@@ -238,19 +256,29 @@ No macro yet places the analog blocks and the controller together, so the SoC ha
 
 The MIM bottom plate connects to INT and the top plate to SUM. Range switches sit at the outer ends of the resistors and the unselected resistor floats. Each off T-switch holds its middle node at VCM.
 
+The layout of the integrator core below is drawn by `doc/plot_layout.py` from the GDS that `make gds` built from commit 71f3f7a on 2026-12-25.
+
+![integrator core layout](integrator_layout.png)
+
 ## Plots
 
-The plots are generated files, drawn by `doc/plot_datasheet.py` from the run folder of the converter's sign-off (`build/signoff/taper_slope`), which also holds the model's block results. The script takes the run's commit and date, which every title names with its source, and fails without them. The plots below are from bda1986, drawn before the titles named their run. Each model plot shows the corner with the largest INL or the lowest NMRR of the three.
+The plots are generated files, drawn by `doc/plot_datasheet.py` from the run folder of the converter's sign-off (`build/signoff/taper_slope`), which also holds the model's block results. The script takes the run's commit and date, which every title names with its source, and fails without them. With `--table` it writes the electrical characteristics and the table of time constants and swings from the same folder, between the marks in the datasheet's source, and it fails when a row of the configuration has no line in the table or no value in the run.
+
+The plots below are from bda1986 and were drawn by an earlier version of the script, which joined the inputs with lines, drew no limits and did not name the run. The current script draws each measured input as a point, the limits of the rows that judge a plot as dashed or dotted lines, and the run in every title. Each model plot shows the corner with the largest INL or the lowest NMRR of the three.
+
+The error plot shows the three inputs of the conversion benches at each corner, offset a little sideways so that equal errors stay apart, with the mismatch samples beside them.
 
 ![fast-range error against input](transfer_error.png)
 
-The loop-gain plot shows the return ratio at the op-amp's non-inverting input with the integrator closed around it, which is the op-amp's gain times the feedback factor of C_INT against R_FAST. Below 1/(2π·R_FAST·C_INT), about 1.5 kHz at tt, that factor falls by 20 dB a decade, so the curve peaks at 64 to 68 dB and never shows the 77 to 78 dB of the gain row. The gain row is the op-amp's own differential gain, V(INT) over the voltage between its inputs at 1 Hz, from the same AC run. Above the corner the feedback is whole and the curve follows the op-amp's gain down to its unity-gain frequency, 2.6 to 2.8 MHz, where the phase margin row reads 180 degrees plus the loop phase (opamp_ac at the three corners, commit 9f2cd81, outside CI, which repeats the gain and phase margin of bda1986).
+The loop-gain plot shows the return ratio at the op-amp's non-inverting input with the integrator closed around it, which is the op-amp's gain times the feedback factor of C_INT against R_FAST. Below 1/(2π·R_FAST·C_INT), about 1.5 kHz at tt, that factor falls by 20 dB a decade, so the curve peaks at 64 to 68 dB and never shows the 77 to 78 dB of the gain row. The gain row is the op-amp's own differential gain, V(INT) over the voltage between its inputs at 1 Hz, from the same AC run. Above the corner the feedback is whole and the curve follows the op-amp's gain down to its unity-gain frequency, 2.6 to 2.8 MHz, where the phase margin row reads 180 degrees plus the loop phase. These figures are from opamp_ac at the three corners, run by `signoff sim` on commit 71f3f7a on 2026-12-25, which gave the gain (77.38 to 78.05 dB) and phase margin (77.48 to 88.60 degrees) of bda1986 and a unity-gain frequency of 2.60 to 2.81 MHz.
 
 ![op-amp loop gain and phase](opamp_loop.png)
 
 The noise plot shows the density referred to VIN, and the weight |H(f)|² = sinc²(f·T1)·4·sin²(π·f·Tc) that the estimate applies to it. T1 is 20 ms, and Tc is the spacing of the zero and signal conversions' T1 that the estimate assumes, one reset, T1, the polarity sample and the slow T2 limit (21.5 ms). The input noise row is the square root of the integral of the density squared times that weight, with the preamp's noise added once for each conversion.
 
 ![slow-range input noise density](noise_density.png)
+
+The INL plots show the model's deviation from the end-point line at each of its inputs, 33 in the fast range and 41 in the slow range, for the calibration that gives the largest INL. The NMRR plot sweeps the interferer from 45 to 55 Hz in 0.05 Hz steps, with the band of the row shaded.
 
 ![fast-range INL from the model](inl_fast.png)
 
