@@ -5,9 +5,10 @@
 xamp VCM SUM INT NBIAS VDDA VSSA opamp
 
 * range resistors, every unit 1.0 MOhm at tt with l from the kit's head and body equations
-* the kit scales each body by the voltage from its second terminal r1 to the substrate (about -540 ppm/V),
-* so r1 is on the inner end here. The drawn core has R_FAST's r1 on fast_end and alternates R_SLOW's,
-* which LVS does not compare.
+* the kit's body resistance moves with the voltage on the second terminal (r1), about -540 ppm/V at tt,
+* and not with that on r0, so r1 is the inner end here and R_FAST's body sees only SUM.
+* layout/integrator.tcl draws every unit with r0 at the top, which puts the extracted R_FAST's r1 on
+* fast_end and alternates R_SLOW's. LVS does not compare the ends.
 xr_fast fast_end SUM VSSA sky130_fd_pr__res_xhigh_po_0p35 l=135.67
 
 * R_SLOW, sixteen matched units in series for the one-sixteenth residue slope

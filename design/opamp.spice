@@ -2,10 +2,10 @@
 
 * input pair, two units a side for a common-centroid quad
 * 80 um2 of gate a side keeps flicker noise inside the slow-range budget
-xin_n1 mirror INN tail VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.5 uA
-xin_n2 mirror INN tail VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.5 uA
-xin_p1 stage1 INP tail VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.5 uA
-xin_p2 stage1 INP tail VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.5 uA
+xin_n1 mirror INN tail VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.4 uA
+xin_n2 mirror INN tail VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.4 uA
+xin_p1 stage1 INP tail VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.4 uA
+xin_p2 stage1 INP tail VSSA sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 2.4 uA
 
 * mirror load, long so its gm and flicker noise stay small against the pair
 * lvt, because a standard pfet would need 1.2 V of Vsg and push the pair into triode
@@ -18,7 +18,8 @@ xload_o2 stage1 mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.3
 xtail tail NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, 10 uA
 
 * second stage, 66 uA at tt
-* the driver runs in moderate inversion at tt (gm/Id 9.8, vsg - vth 0.17 V), its Vsg about 50 mV below the mirror's
+* the driver runs in moderate inversion at tt (gm/Id 9.8, vsg - vth 0.17 V) with its Vsg 50 mV below the mirror's,
+* from an operating point of opamp_ac's netlist at tt on the schematic
 xdrive1 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA at tt
 xdrive2 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA at tt
 xdrive3 OUT stage1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16 uA at tt

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A slow -35 mV input at ff_hot clipped the op-amp during T1 and was read as in range under the old 5120 limit.
      - serious
      - T2 limits of 288 and 4608 counts, inside the linear swing at the smallest RC.
-     - The rows over_range_flagged and over_range_saturated on the -0.5 V transistor bench conv_m500 at ff_hot (finding 28), whose first run outside CI read OVER set, T2 at its 288-count limit, INT 525 mV from VCM at the end of T1 and CODE saturated. The logic bench's cases at both T2 limits (288 and 4800, and one count below), and tests/test_model.py::test_clipped_integrator_reaches_the_limit, where slow inputs from -60 to +45 mV that clip the op-amp at a 1.1 ms RC all read OVER.
+     - The rows over_range_flagged and over_range_saturated on the -0.5 V transistor bench conv_m500 at ff_hot (finding 28). The logic bench's cases at both T2 limits (288 and 4800, and one count below), and tests/test_model.py::test_clipped_integrator_reaches_the_limit, where slow inputs from -60 to +45 mV that clip the op-amp at a 1.1 ms RC all read OVER.
    * - 5
      - A 32-clock T3 limit was too short for an overshoot of 1.5 counts plus the lag of R_SLOW.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A 16-clock reset can leave charge after an over-range, and START may follow DONE at once. With a reset switch of 7 kOhm, 0.6 V on C_INT decays only 6.3 time constants and leaves about 21 slow counts in the next zero conversion.
      - serious
      - The controller holds RESET closed while idle, and the reset T-switch is sized for at most 1.1 kOhm end to end at ss_cold.
-     - reset_residue in signoff/taper_slope.toml: the reset_settling bench closes the reset on 0.6 V and reads 0.24 uV left after 16 clocks at ss_cold, 0.11 uV at tt and 0.05 uV at ff_hot on the extracted core (fresh-clone CI run of bda1986).
+     - reset_residue in signoff/taper_slope.toml: the reset_settling bench closes the reset on 0.6 V and reads 0.24 uV left after 16 clocks at ss_cold, 0.11 uV at tt and 0.05 uV at ff_hot on the extracted core, in the fresh-clone CI run of bda1986 and again in a ``signoff sim`` run of commit 7a0f2dd outside CI.
    * - 16
      - Every fast conversion's magnitude was about half a count too large. When a reference path opened, DRIVE was kicked to 1.77 V (REFP) or 0.08 V (REFN), the floating outer end of R_FAST followed, and its charge drained into SUM after the count had stopped (INT moved 0.55 mV and 0.85 mV beyond its ramp in a +0.02 V run at tt). Positive inputs, whose polarity differs from the zero conversion's, read about -0.9 count.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - In a fresh clone ``make typ`` stopped with "there is no file build/gds/integrator.gds", because typ and corners depended only on the controller build, and ``make test``, ``make model`` and ``make nmrr`` stopped on missing pytest, scipy and matplotlib, which only ``.ci/run`` installed.
      - serious
      - Each target depends on what it needs: the controller build, the GDS, and a venv in build/venv with the pinned packages. The README's Use section opens with ``make typ`` and ``make test``.
-     - ``make typ`` and ``make test`` in a fresh clone, recorded at the landing.
+     - ``make typ`` and ``make test`` in a fresh clone of commit 71f3f7a, outside CI, with nothing built beforehand. ``make typ`` drew the core, built the controller and converted +0.35 V to 223.9375 counts (error -0.0625) in 340 s, and ``make test`` built the venv and passed 213 tests in 133 s.
    * - 24
      - START 0.5 ns before a falling edge and RANGE 0.5 ns after it ran a fast result for a slow request, and CAL moved the same way gave a zero conversion in place of a calibration (Icarus), because the mode was read in the same stage as the START edge.
      - serious
@@ -141,12 +141,12 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The model's tests built an ideal converter. Seven changes (the sign of each edge charge, the comparator offset, the preamp lag and the leakage, finite gain removed, and the T2 read moved to falling edges) each passed all 109 tests while moving the slow INL at tt between 7.5 and 13.6 uV.
      - serious
      - A known-answer test for each non-ideal parameter of the model.
-     - The model's known-answer tests in tests/, each shown to fail with its change applied to a copy.
+     - The known-answer tests in tests/test_model.py, and tests/test_model_mutations.py, which applies each of the seven changes (tests/mutations/model) to a copy of the model and requires its known-answer test to fail.
    * - 27
      - The converter's sign-off ran about 260 minutes of simulation and each calibration run 21 to 28 minutes, against signoff's 30-minute time-out for one run, and CI may have to run on 2 cores within 120 minutes. A profile of 150 clocks of conv_p350 gave 165 time points a clock, 4.0 Newton iterations a point and a quarter of the steps rejected, with 73 % of the time in device loading and 3 % in the matrix solve.
      - serious
      - The simulation budget of the plan's second phase: 180 minutes summed, 15 minutes a run, and 30 minutes of wall time on 8 cores and 110 on 2, with every code unchanged and no row, sample or corner dropped.
-     - The fresh-clone CI runs on 8 cores and on 2 cores (taskset), whose wall times and summed simulation the README's Run times table records at each landing.
+     - The fresh-clone CI runs on 8 cores and on 2 cores (taskset), whose summed simulation, longest run and wall times the README's Run times table records at each landing. KLU and a calibration with a forced T1 of 16 clocks were taken, and the sum is estimated at about 247 minutes, so the summed budget and the 2-core wall time stay in the pending list (design notes, Conversion bench CPU time and Calibration bench length).
    * - 28
      - conv_m500 never ran in CI ("not run, as no row uses them"), while this table cited it as the over-range check of finding 4.
      - minor
@@ -156,7 +156,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - A calibration that failed kept its old values with no output to show it, and the forced T3 limit of 112 clocks refused a comparator offset of about 9.7 mV, twice the worst sample.
      - minor
      - The outputs CALFAIL and BUSY, and a forced T3 limit of 240 clocks with a forced T1 of 16 clocks.
-     - The controller testbench's cases for a calibration that fails and one that succeeds after it (CALFAIL), and for BUSY through a result, a calibration and a START queued behind it.
+     - The controller testbench's cases for a calibration that fails and one that succeeds after it (CALFAIL), for BUSY through a result, a calibration and a START queued behind it, and its calibrations with a forced T3 beyond 112 clocks, near 240 and at the 240-clock limit.
    * - 30
      - The datasheet had no operating conditions, no min, typ and max table, no input loading (a 1 kOhm source costs about 0.22 count at +0.35 V), no START-to-DONE latency and no statement of the deliverables and how they connect.
      - serious
@@ -166,14 +166,14 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The NMRR was the worst of eight phases, which read 0.43 dB optimistic at 55 Hz (21.40 against 20.98 dB).
      - minor
      - The worst phase from two responses in quadrature.
-     - A model test with a known phase response.
+     - tests/test_model.py::test_rejection_at_the_worst_phase_matches_the_sinc, which finds the sinc's 20.98 dB at 55 Hz, and test_nmrr_by_hand_takes_the_worst_phase.
    * - 34
      - Figures without a run or out of date (the design notes' default 2k of -2 against the controller's -1, the reset residue of finding 15, R_SLOW's lag of 3.5 clocks in finding 20 and the design notes, and two schematic noise figures), and two reasons beside devices that did not hold (R_FAST's substrate end, and the driver's weak inversion at a gm/Id of 9.9).
      - minor
-     - Each figure corrected with its run. The kit's body term reads the voltage of its r1 end, which is on SUM in the schematic but on fast_end in the drawn core. The driver runs in moderate inversion (gm/Id 9.8 at vsg - vth of 0.17 V, 16.4 uA a device, opamp_ac at tt on the schematic).
-     - The comments in design/integrator.spice and design/opamp.spice, the design notes, and findings 15 and 20 above.
+     - Each figure corrected with its run. The controller's LAG_DEFAULT is -1, which is 2k in sixteenths. The kit's body resistance moves with the voltage on its second terminal, r1, which is SUM in the schematic and fast_end in the drawn core (a DC run of a lone unit, and the extracted integrator of a reset_settling run at tt, commit 7a0f2dd). The driver runs in moderate inversion at gm/Id 9.8, vsg - vth of 0.17 V and 16.4 uA a device, and the input pair in weak inversion at 2.4 uA a device (an operating point of opamp_ac's netlist at tt on the schematic, commit 71f3f7a).
+     - The comments in design/integrator.spice and design/opamp.spice, the design notes (A constant half count in every fast conversion, Voltage term of the range resistors, Op-amp gain with the integrator load), and findings 15 and 20 above.
    * - 37
      - The simulation budget first asked for 150 minutes in all and 10 minutes a run, which needed clocks about 1.7 times cheaper and calibration runs 2.5 times shorter, with only KLU's 7 % shown.
      - serious
      - The budget is 180 minutes and 15 minutes a run, with the levers named. Gating the comparator's clock outside the polarity sample, T2 and T3 is not taken, because the specification's comparator samples on every clock.
-     - The fresh-clone CI runs on 8 and on 2 cores, recorded in the README at each landing, and the pending list with its attempts for any budget that is missed.
+     - The fresh-clone CI runs on 8 and on 2 cores, recorded in the README at each landing, and the pending list with its attempts for any budget that is missed. A diagnostic run with the comparator's clock held low put the comparator's clocking at about 85 % of a conversion bench's time (design notes, Conversion bench CPU time).

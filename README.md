@@ -38,7 +38,9 @@ The datasheet gives the operating conditions, the loads of the analog pins, the 
 
 ## Results
 
-Every figure in this section comes from the fresh-clone CI run of commit bda1986, called bda1986 below: `.ci/run` in a fresh clone on 2026-12-25, 08:29 to 09:12 UTC, on 8 cores. It ended SIGNOFF PASS for both `signoff/integrator.toml` and `signoff/taper_slope.toml`. signoff does not judge the project's own entries in `signoff/pending`, so a run ends SIGNOFF PASS while they stand, and no release is cut until they are cleared. The run of commit 4491f74 before it (07:32 to 08:14 UTC), which differs only in the order of the project's rows and three more printed model figures, gave the same value for every row and sample.
+Every figure in this section comes from the fresh-clone CI run of commit bda1986, called bda1986 below: `.ci/run` in a fresh clone on 2026-12-25, 08:29 to 09:12 UTC, on 8 cores. It ended SIGNOFF PASS for both `signoff/integrator.toml` and `signoff/taper_slope.toml`. signoff does not judge the project's own entries in the pending list (`signoff/pending`), so a run ends SIGNOFF PASS while they stand, and no release is cut until they are cleared. The run of commit 4491f74 before it (07:32 to 08:14 UTC), which differs only in the order of the project's rows and three more printed model figures, gave the same value for every row and sample.
+
+Commit 71f3f7a, after bda1986, changed the controller (design review, findings 24 and 29), the conversion benches' solver, the calibration's forced T1 and the mismatch draws of the model's block decks (finding 25). The table is therefore replaced by the CI run of the final commit. The model's mismatch rows are the ones expected to move, because the block decks now draw each device as the top does.
 
 In every bench that holds the integrator core (the conversion, calibration, drive_release, opamp_ac, noise, reset_settling and supply benches, and the block runs of the model and agreement benches), the core is the netlist that the same run extracted from the drawn layout. The bias, comparator and switch matrix are their schematics with the kit's devices. The `netlist` column of the run's `values.csv` reads "schematic" for every row, because three of the four cells have no layout, while the run's `cells.spice` holds the extracted integrator with 271 extracted wiring capacitors. Margin is the distance from the worst figure to the nearer limit.
 
@@ -87,12 +89,12 @@ The integrator core is drawn by one Magic Tcl script, `layout/integrator.tcl`, f
 
 ## Use
 
-On a machine with the tools listed below, a fresh clone needs no set-up of its own. Each target builds what it needs first (the controller for Icarus, the integrator's GDS, and a venv in `build/venv` with the packages pinned in `requirements.txt`), so these two commands run as they stand:
-
 ```
 make typ        # the main job: one fast-range conversion of +0.35 V at typical, printing code, ideal code and error
 make test       # the pytest tests of the model, its measurements and the noise estimate
 ```
+
+These two commands do all the set-up on a machine with the tools listed below. Each target builds what it needs first (the controller for Icarus, the integrator's GDS, and a venv in `build/venv` with the packages pinned in `requirements.txt`), so a fresh clone needs no other step.
 
 The other targets follow.
 
@@ -121,23 +123,23 @@ $PYTHON_EXE doc/plot_layout.py build/gds/integrator.gds doc/integrator_layout.pn
 
 ## Run times
 
-Each conversion bench runs one zero and one signal conversion on one core. The plan's second phase sets the budgets of the right-hand column (the plan, Second phase: Simulation cost), and a fast result at ss_cold has a budget of 5 minutes of one core. The two runs below ran on 8 cores of the same machine. bf6237f changes only documents and one unused import against bda1986, gave the same value for every row and sample and ended SIGNOFF PASS for both configurations, but every run in it took about a quarter longer.
+The plan's second phase sets the budgets of the right-hand column (taper-slope architecture, Second phase: Simulation cost). Each conversion bench runs one zero and one signal conversion on one core, and a calibration run holds a calibration and two results. The columns for the final commit come from its fresh-clone CI runs on 8 cores and, pinned with taskset, on 2 cores. The bda1986 column is that run's, on 8 cores, for comparison. Times are in minutes, and a row of single runs gives the range over its runs.
 
-| Figure | bda1986 | bf6237f | Budget |
-|---|---|---|---|
-| conv_p350 at tt, ss_cold and ff_hot (s) | 323, 326, 314 | 407 at ss_cold | 300 at ss_cold |
-| conversion runs as a whole (s) | 224 to 330 | | |
-| each calibration run, the longest (s) | 1263 to 1322 | 1560 to 1665 | 900 |
-| each model bench run (s) | 153 to 174 | | |
-| each agreement run (s) | 505 to 518 | | |
-| controller flow, two threads (s) | 335 | | |
-| controller testbenches (s) | 16 | | |
-| simulation summed over the converter's sign-off (min) | 260 | 323 | 180 |
-| planted faults, after the rows (min) | 6.1 | | |
-| whole `.ci/run` on 8 cores, wall time (min) | 43.1 | 53.0 | 30 |
-| whole `.ci/run` on 2 cores, wall time (min) | not run | not run | 110 |
+| Bench or stage | Final, 8 cores, CPU | Final, 8 cores, wall | Final, 2 cores, CPU | Final, 2 cores, wall | bda1986, 8 cores | Budget |
+|---|---|---|---|---|---|---|
+| conv_p350 at tt, ss_cold and ff_hot, each run | | | | | 5.4, 5.4, 5.2 | |
+| conversion runs, each run | | | | | 3.7 to 5.5 | |
+| calibration runs, each run | | | | | 21.1 to 22.0 | |
+| model bench runs, each run | | | | | 2.6 to 2.9 | |
+| agreement runs, each run | | | | | 8.4 to 8.6 | |
+| controller testbenches | | | | | 0.3 | |
+| controller flow, two threads | | | | | 5.6 | |
+| planted faults, after the rows | | | | | 6.1 | |
+| longest single run | | | | | 22.0 | 15 |
+| simulation summed over the converter's sign-off | | | | | 260 | 180 |
+| whole `.ci/run` | | | | | 43.1 | 30 on 8 cores, 110 on 2 |
 
-The run of 4491f74 measured conv_p350 at 310 s at ss_cold and the whole `.ci/run` at 42.1 minutes, and a fresh-clone CI run of 9f2cd81 ended SIGNOFF PASS for both configurations, with every figure as above, in 46.4 minutes. A model bench run is mostly its drive_step block run, and an agreement run mostly its transistor conversion. The 260 minutes of simulation in bda1986 alone fill 8 cores for 32.5 minutes, so the 30-minute aim cannot be met with these benches on 8 cores however the runs are ordered. Both misses stand in the pending list (conversion_cpu_time, ci_wall_time), with their attempts in the design notes (Conversion bench CPU time, Calibration bench length).
+bda1986 was not run on 2 cores. The run of bf6237f, which changes only documents and one unused import against bda1986, gave the same value for every row and sample and ended SIGNOFF PASS for both configurations, but every run in it took about a quarter longer (conv_p350 6.8 minutes at ss_cold, calibration runs 26.0 to 27.8, 323 minutes summed and 53.0 minutes of wall time). A model bench run is mostly its drive_step block run, and an agreement run mostly its transistor conversion. The 260 minutes of bda1986 fill 8 cores for 32.5 minutes, so no order of the runs met the 30-minute aim with those benches. KLU and the shorter calibration since then are estimated to bring the sum to about 247 minutes, so the summed budget and the 2-core wall time are expected to stay missed (design notes, Conversion bench CPU time and Calibration bench length). The misses stand in the pending list (conversion_cpu_time, ci_wall_time).
 
 ## Layout of the repository
 
