@@ -5,7 +5,9 @@ op-amp gain, swing and loop bandwidth with the integrator load, from a ramp thro
 .param edge = 0.3n
 .param t_ramp = 5u
 .param reset_end = 40
-.param ramp_clocks = 320
+* 448 clocks take INT to the low rail at ss_cold, whose 0.8 V drive and largest RC give the slowest fall;
+* 320 stopped it at 0.31 V, above the swing edge
+.param ramp_clocks = 448
 .param reset_again = {reset_end + ramp_clocks}
 .param second_start = {reset_again + 8}
 .param clocks = {second_start + ramp_clocks}

@@ -130,3 +130,7 @@ The first core_dc block run read the same path currents for both ranges (25.0 nA
 ## An error pattern that matched a figure
 
 The agreement bench first failed its own transistor conversion, because the pattern that looks for ngspice errors in the log matched the printed figure `error_counts`. The pattern now matches the word error alone, and the block runs and the transistor conversion use one runner with one pattern.
+
+## Swing ramp too short at ss_cold
+
+The first CI run of the 20 dB swing (commit 9139273, fresh clone) stopped the model and agreement benches at ss_cold with "the low ramp never saw the gain fall 20 dB". The core_swing deck drove INT down from VCM for 320 clocks, and at ss_cold the fall is slowest, with 0.8 V across the largest RC, so INT stopped at 0.31 V, above the swing edge. The ramps now last 448 clocks, and the model bench at all three corners (commit 9139273 with that change, outside CI) read a low swing of 0.205, 0.227 and 0.256 V at ss_cold, tt and ff_hot, with the rail reached at each.
