@@ -133,4 +133,4 @@ The agreement bench first failed its own transistor conversion, because the patt
 
 ## Swing ramp too short at ss_cold
 
-The first CI run of the 20 dB swing (commit 9139273, fresh clone) stopped the model and agreement benches at ss_cold with "the low ramp never saw the gain fall 20 dB". The core_swing deck drove INT down from VCM for 320 clocks, and at ss_cold the fall is slowest, with 0.8 V across the largest RC, so INT stopped at 0.31 V, above the swing edge. The ramps now last 448 clocks, and the model bench at all three corners (commit 9139273 with that change, outside CI) read a low swing of 0.205, 0.227 and 0.256 V at ss_cold, tt and ff_hot, with the rail reached at each.
+The first CI run of the 20 dB swing (commit 9139273, fresh clone) stopped the model and agreement benches at ss_cold with "the low ramp never saw the gain fall 20 dB". The core_swing deck drove INT down from VCM for 320 clocks, and at ss_cold the fall is slowest, with 0.8 V across the largest RC, so INT stopped at 0.31 V, above the swing edge. The ramps now last 448 clocks, and the model bench at all three corners (commit 9139273 with that change, outside CI) read a low swing of 0.205, 0.227 and 0.256 V at ss_cold, tt and ff_hot, with INT carried down to 0.08 V or lower at each.
