@@ -1,4 +1,4 @@
-op-amp gain, swing and loop bandwidth with the integrator load, from a ramp through R_FAST to each rail
+op-amp gain, swing and loop bandwidth with the integrator load, from a ramp through R_FAST from each rail
 
 .include fixture.inc
 
@@ -18,14 +18,18 @@ vreset_source reset_q 0 pwl(0 {vddd} {reset_end*tclk} {vddd} {reset_end*tclk + e
 + {reset_again*tclk} 0 {reset_again*tclk + edge} {vddd} {second_start*tclk} {vddd} {second_start*tclk + edge} 0)
 vfast_source fast_q 0 {vddd}
 vslow_source slow_q 0 0
-vsel_vin_source sel_vin_q 0 {vddd}
-vsel_vcm_source sel_vcm_q 0 0
-vsel_refp_source sel_refp_q 0 0
-vsel_refn_source sel_refn_q 0 0
+vsel_vin_source sel_vin_q 0 0
+vsel_vcm_source sel_vcm_q 0 pwl(0 {vddd} {reset_end*tclk} {vddd} {reset_end*tclk + edge} 0)
+vsel_refp_source sel_refp_q 0 pwl(0 0 {reset_end*tclk} 0 {reset_end*tclk + edge} {vddd}
++ {reset_again*tclk} {vddd} {reset_again*tclk + edge} 0)
+vsel_refn_source sel_refn_q 0 pwl(0 0 {reset_again*tclk} 0 {reset_again*tclk + edge} {vddd})
+vin_source vin_pad 0 {vcm_level}
 
-* VIN at each rail drives INT down, then up, at 2.7 mV a clock
-vin_source vin_pad 0 pwl(0 {vcm_level} {reset_end*tclk} {vcm_level} {reset_end*tclk + edge} {vdd}
-+ {reset_again*tclk} {vdd} {reset_again*tclk + edge} 0)
+* REFP at the upper rail drives INT down, then REFN at the lower rail drives it up, at 2.7 mV a clock.
+* The reference paths carry the ramps in place of VIN, so a fault of the input path leaves the
+* op-amp's swing measurable. These levels replace the fixture's, because ngspice takes the last .param.
+.param refp_level = {vdd}
+.param refn_level = 0
 
 * microvolts at SUM over a volt at INT
 .options reltol=1e-4

@@ -6,13 +6,15 @@
 .param tclk = {1/3.2768e6}
 .param vcm_level = 0.9
 .param vref = 0.4
+.param refp_level = {vcm_level + vref}
+.param refn_level = {vcm_level - vref}
 
 * bench references and input, each through its source impedance
 vcm_source vcm_pad 0 {vcm_level}
 rvcm vcm_pad vcm 50
-vrefp_source refp_pad 0 {vcm_level + vref}
+vrefp_source refp_pad 0 {refp_level}
 rrefp refp_pad refp 20
-vrefn_source refn_pad 0 {vcm_level - vref}
+vrefn_source refn_pad 0 {refn_level}
 rrefn refn_pad refn 20
 rvin vin_pad vin 100
 vbias_rail bias_rail 0 {vdd}

@@ -134,3 +134,7 @@ The agreement bench first failed its own transistor conversion, because the patt
 ## Swing ramp too short at ss_cold
 
 The first CI run of the 20 dB swing (commit 9139273, fresh clone) stopped the model and agreement benches at ss_cold with "the low ramp never saw the gain fall 20 dB". The core_swing deck drove INT down from VCM for 320 clocks, and at ss_cold the fall is slowest, with 0.8 V across the largest RC, so INT stopped at 0.31 V, above the swing edge. The ramps now last 448 clocks, and the model bench at all three corners (commit 9139273 with that change, outside CI) read a low swing of 0.205, 0.227 and 0.256 V at ss_cold, tt and ff_hot, with INT carried down to 0.08 V or lower at each.
+
+## Swing ramp through the input path
+
+The fresh-clone CI run of commit 0528e75 ended SIGNOFF FAIL on one planted fault. vin_pfet_gate_on_supply leaves the input path to its nfet alone, which could no longer carry VIN at the upper rail, so the core_swing ramp stopped short of the swing edge and the model bench stopped with an error in place of a fast-range INL that fails. The swing ramps now come through R_FAST from REFP at the upper rail and REFN at the lower, with VIN at VCM, because the op-amp's swing does not depend on which path drives it. The model bench at ss_cold, tt and ff_hot (outside CI) read the same swing within 0.1 mV as the ramps through VIN, and with the fault applied to a copy it read a fast-range INL of 38.1 LSB at tt, against 0.107 without it.
