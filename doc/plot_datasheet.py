@@ -6,7 +6,6 @@
 import argparse
 import collections
 import csv
-import datetime
 import math
 import re
 import sys
@@ -28,6 +27,7 @@ from model import noise_estimate, sweeps
 from model.__main__ import CALIBRATION_SEEDS, FAST_POINTS, NMRR_BAND, NMRR_FREQUENCIES, SLOW_POINTS
 from model.converter import Converter
 from model.parameters import load
+from run_arguments import commit_text, date_text
 
 DOC = ROOT / "doc"
 CONFIG = "signoff/taper_slope.toml"
@@ -59,20 +59,6 @@ def number(text, where):
     if not math.isfinite(value):
         raise PlotInputError(f"{where}: {text} is not finite")
     return value
-
-
-def commit_text(text):
-    if not re.fullmatch(r"[0-9a-f]{7,40}", text):
-        raise argparse.ArgumentTypeError(f"'{text}' is not an abbreviated or full commit hash")
-    return text
-
-
-def date_text(text):
-    try:
-        datetime.date.fromisoformat(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a date in the form YYYY-MM-DD") from None
-    return text
 
 
 class Run:

@@ -2,7 +2,6 @@
 #   $PYTHON_EXE doc/plot_layout.py [GDS] [PNG] --commit COMMIT --date YYYY-MM-DD
 
 import argparse
-import datetime
 import re
 import struct
 import sys
@@ -11,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+
+from run_arguments import commit_text, date_text
 
 GDS_PATH = "build/gds/integrator.gds"
 PNG_PATH = "doc/integrator_layout.png"
@@ -34,20 +35,6 @@ LAYERS = [
 
 class LayoutInputError(Exception):
     pass
-
-
-def commit_text(text):
-    if not re.fullmatch(r"[0-9a-f]{7,40}", text):
-        raise argparse.ArgumentTypeError(f"'{text}' is not an abbreviated or full commit hash")
-    return text
-
-
-def date_text(text):
-    try:
-        datetime.date.fromisoformat(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a date in the form YYYY-MM-DD") from None
-    return text
 
 
 def merged(boxes):

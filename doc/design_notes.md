@@ -109,6 +109,8 @@ In the fresh-clone CI run of commit 4491f74, which added the model, agreement, c
 
 The second phase shortened the bench in two steps. The controller's forced zero conversions now run a T1 of 16 clocks in place of 256, because the offset's ramp over T1 enters the two with opposite signs and cancels in their sum, so the lag they measure does not depend on T1. Their T3 limit is 240 clocks. The bench's host now starts each conversion when the previous DONE arrives, in place of a fixed schedule that had to wait for the longest sample. At tt the bench took about 3370 clocks as it was, 3133 with the host timing and the old controller, and 2655 with the new controller. All three read the same figures: symmetry 0.0625 count, an error of -0.0625 count at +0.35 V and +0.125 at -0.35 V, a slope error of 4 and a lag_twice of -2. The last took 19.2 minutes of CPU on the loaded machine (`signoff sim`, outside CI). The controller's defaults after RST_N, SLOPE_ERROR_DEFAULT = 4 and LAG_DEFAULT = -1, therefore still hold.
 
+The five mismatch samples did not all keep their figures. In the fresh-clone CI runs of commits 9139273 and 0528e75 the calibration read slope errors of -7, 10, 24, -8 and -11, lag_twice of -1, -2, -1, -2 and -1, and a symmetry of 0, +0.125, 0, -0.125 and +0.25 count, where bda1986 read a symmetry of 0 to +0.125. To separate the forced T1 from the other changes, the same tree was run with T1_FORCED_CLOCKS set back to 256 (`signoff sim signoff/taper_slope.toml calibration --corner tt --samples 5` on a copy, outside CI, beside the 2-core CI run). It read the same slope errors, lag_twice of -1, -2, -1, -1 and -2 and a symmetry of 0, +0.125, 0, 0 and +0.0625, in 3122 to 3147 clocks. The forced T1 therefore moves the stored lag by one unit in samples 4 and 5, and nothing else. The likely cause is the rounding of the two forced results, each read to a sixteenth. With a 16-clock T1 both start from almost the same level, so their rounding errors can add, where a 256-clock T1 starts them apart by the offset's ramp. Sample 5 now sits at the symmetry row's limit of 0.25. The shorter T1 was kept, because every row is met with it and it is the plan's lever for the bench's length, and the lost margin stands in the pending list (calibration_lag_rounding).
+
 With KLU and the shorter calibration, the converter's sign-off is estimated at about 247 minutes of simulation summed, against the budget of 180. The summed budget and the 2-core wall time of 110 minutes are therefore expected to be missed, and both stay in the pending list with the measured figures of the final commit's CI runs. Those runs, on 8 and on 2 cores, give the simulation summed, the longest run and the wall time of `.ci/run` in the README (Run times). In the fresh-clone CI run of commit bda1986 they were 260 minutes summed, 22.0 minutes for the longest run (a calibration run) and 43.1 minutes of wall time on 8 cores, and `.ci/run` was not run on 2 cores.
 
 ## Fast magnitude half a sixteenth low
