@@ -60,64 +60,66 @@ Typical figures are at tt (1.8 V, 27 C). Minimum and maximum are over the corner
 In the source column, "extracted core" means that the integrator core is the netlist that the same run extracted from the drawn layout, while the bias, comparator and switch matrix are their schematics with the kit's devices. The run's `values.csv` marks these rows as schematic, because three of the four cells have no layout. "Schematic" means that no extracted netlist takes part. "Model" means the behavioural model, whose parameters come from block runs on the extracted core at the same corner in the same run. "RTL" and "flow" are the controller's testbench in Icarus and its stock OpenROAD flow on sky130hd.
 
 <!-- electrical characteristics: written by doc/plot_datasheet.py --table from a sign-off run -->
-Every figure of the table comes from one run, which the table calls bda1986: `.ci/run` in a fresh clone of commit bda1986 on 2026-12-25, 08:29 to 09:12 UTC, on 8 cores. Both of its sign-off configurations ended SIGNOFF PASS.
+Every figure of the table comes from one run, the sign-off of commit 855c515 on 2026-12-25 (`signoff run signoff/taper_slope.toml`), which the table calls 855c515.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| fast-range error at −0.3 V (counts) | no calibration run, RST_N defaults | 0.00 | +0.06 | +0.13 | ±2 at tt, ±3 | extracted core | bda1986 |
-| fast-range error at +0.02 V (counts) | no calibration run, RST_N defaults | +0.01 | +0.01 | +0.08 | ±2 at tt, ±3 | extracted core | bda1986 |
-| fast-range error at +0.35 V (counts) | no calibration run, RST_N defaults | −0.06 | −0.06 | +0.06 | ±2 at tt, ±3 | extracted core | bda1986 |
-| fast-range error at +0.02 V (counts) | five mismatch samples | −0.05 | | +0.08 | ±2 | extracted core | bda1986 |
-| fast-range error at +0.35 V (counts) | five mismatch samples, no calibration run | −1.06 | | +0.88 | ±2 | extracted core | bda1986 |
-| code(+0.35 V) + code(−0.35 V) (counts) | five mismatch samples, after a calibration | 0 | | +0.125 | ±0.25 | extracted core | bda1986 |
-| fast-range INL against the end points (LSB) | after the model's calibration | 0.016 | 0.036 | 0.072 | ≤ 1 | model | bda1986 |
-| fast-range INL against the best-fit line (LSB) | after the model's calibration | 0.020 | 0.039 | 0.054 | reported | model | bda1986 |
-| slow-range INL against the end points (uV) | after the model's calibration | 12.3 | 13.4 | 14.7 | ≤ 49 (stretch 12) | model | bda1986 |
-| slow-range INL against the best-fit line (uV) | after the model's calibration | 8.1 | 8.1 | 10.2 | reported | model | bda1986 |
-| slow-range INL against the end points (uV) | five mismatch samples | 7.2 | | 13.0 | ≤ 49 | model | bda1986 |
-| slow-range NMRR (dB) | 10 mV from 49.75 to 50.25 Hz on ±25 mV, worst of 8 phases | 45.97 | 45.97 | 45.98 | ≥ 40 | model | bda1986 |
-| slow full-scale inputs (±25 mV) that read OVER | corners and five mismatch samples | 0 | 0 | 0 | 0 | model | bda1986 |
-| comparator noise in a slow result (uV rms) | 16 seeded 20 ms records at each corner | 4.0 | | 4.3 | reported | model | bda1986 |
-| model code less transistor code (counts) | +0.35 V, fast range | 0 | +0.125 | +0.125 | ±2 | model and extracted core | bda1986 |
-| op-amp gain with its integrator load (dB) | opamp_ac, at 1 Hz | 77.38 | 78.05 | 78.05 | ≥ 70 | extracted core | bda1986 |
-| op-amp phase margin with its integrator load (degrees) | opamp_ac | 77.48 | 83.28 | 88.60 | ≥ 60 | extracted core | bda1986 |
-| slow-range input noise, an estimate from .noise (uV rms) | sinc-weighted, with the zero conversion | 9.20 | 10.26 | 11.55 | ≤ 20 | extracted core | bda1986 |
-| VDDA supply current (uA) | converting, IBIAS not included | | 134.6 | | ≤ 300 at tt | extracted core | bda1986 |
-| charge reaching C_INT after a REFP phase (counts) | drive_release | −0.0165 | −0.0165 | −0.0156 | ±0.05 | extracted core | bda1986 |
-| charge reaching C_INT after a REFN phase (counts) | drive_release | −0.0163 | −0.0163 | −0.0155 | ±0.05 | extracted core | bda1986 |
-| charge left on C_INT 16 clocks after a reset (uV) | reset closed on 0.6 V | 0.05 | 0.11 | 0.24 | ≤ 5 | extracted core | bda1986 |
-| offset before zero subtraction (mV) | +0.02 V, five mismatch samples | −4.59 | | +2.64 | ±2, stretch | extracted core | bda1986 |
-| offset after zero subtraction (mV) | +0.02 V | +0.02 | +0.02 | +0.12 | reported | extracted core | bda1986 |
-| largest drive-path on-resistance (Ω) | 0.5 to 1.3 V | 324 | 406 | 684 | ≤ 2000 | schematic | bda1986 |
-| largest difference between two drive paths (Ω) | 0.5 to 1.3 V | 32 | 100 | 348 | ≤ 900 | schematic | bda1986 |
-| REFP path less REFN path (Ω) | at 1.3 V and 0.5 V | −49 | −42 | −32 | ±200 | schematic | bda1986 |
-| comparator decision (ns) | +50 uV | 1.76 | 2.23 | 3.39 | ≤ 20 | schematic | bda1986 |
-| comparator decision (ns) | −50 uV | 1.74 | 2.21 | 3.35 | ≤ 20 | schematic | bda1986 |
-| comparator decisions of the wrong sign | 50 uV and 10 mV sequence | 0 | 0 | 0 | 0 | schematic | bda1986 |
-| controller testbench failures | | | 0 | | 0 | RTL | bda1986 |
-| controller outputs unknown after reset | | | 0 | | 0 | RTL | bda1986 |
-| controller routing and antenna violations | | | 0 | | 0 | flow | bda1986 |
-| controller worst setup slack (ns) | slow and fast corners, 5 % derate | | 88.28 | | ≥ 0 | flow | bda1986 |
-| controller worst hold slack (ns) | slow and fast corners, 5 % derate | | 0.118 | | ≥ 0 | flow | bda1986 |
+| fast-range error at −0.3 V (counts) | no calibration run, RST_N defaults | 0.00 | +0.06 | +0.12 | ±2 at tt, ±3 | extracted core | 855c515 |
+| fast-range error at +0.02 V (counts) | no calibration run, RST_N defaults | +0.01 | +0.01 | +0.07 | ±2 at tt, ±3 | extracted core | 855c515 |
+| fast-range error at +0.35 V (counts) | no calibration run, RST_N defaults | −0.06 | −0.06 | 0.00 | ±2 at tt, ±3 | extracted core | 855c515 |
+| fast-range error at +0.02 V (counts) | five mismatch samples | −0.05 |  | +0.07 | ±2 | extracted core | 855c515 |
+| fast-range error at +0.35 V (counts) | five mismatch samples, no calibration run | −1.06 |  | +0.88 | ±2 | extracted core | 855c515 |
+| code(+0.35 V) + code(−0.35 V) (counts) | five mismatch samples, after a calibration | −0.125 |  | +0.25 | ±0.25 | extracted core | 855c515 |
+| OVER after −0.5 V (1 when set) | ff_hot | 1 |  | 1 | ≥ 1 at ff_hot | extracted core | 855c515 |
+| CODE saturated after −0.5 V (1 when saturated) | ff_hot | 1 |  | 1 | ≥ 1 at ff_hot | extracted core | 855c515 |
+| fast-range INL against the end points (LSB) | worst of 20 calibrations with comparator noise | 0.107 | 0.107 | 0.136 | ≤ 1 | model | 855c515 |
+| fast-range INL against the best-fit line (LSB) | worst of 20 calibrations with comparator noise | 0.069 | 0.074 | 0.096 | reported | model | 855c515 |
+| slow-range INL against the end points (uV) | worst of 20 calibrations with comparator noise | 10.2 | 13.4 | 14.1 | ≤ 49, stretch ≤ 12 | model | 855c515 |
+| slow-range INL against the best-fit line (uV) | worst of 20 calibrations with comparator noise | 6.4 | 8.0 | 9.6 | reported | model | 855c515 |
+| slow-range INL against the end points (uV) | five mismatch samples | 10.4 |  | 14.3 | ≤ 49 | model | 855c515 |
+| slow-range NMRR (dB) | 10 mV from 49.75 to 50.25 Hz on ±25 mV, worst phase | 45.96 | 45.97 | 45.97 | ≥ 40 | model | 855c515 |
+| slow full-scale inputs (±25 mV) that read OVER | corners and five mismatch samples | 0 | 0 | 0 | 0 | model | 855c515 |
+| comparator noise in a slow result (uV rms) | 16 seeded 20 ms records at each corner | 3.0 | 3.4 | 4.8 | reported | model | 855c515 |
+| model code less transistor code (counts) | +0.35 V, fast range | −0.0625 | +0.0625 | +0.0625 | ±2 | model and extracted core | 855c515 |
+| op-amp gain with its integrator load (dB) | opamp_ac, at 1 Hz | 77.38 | 78.05 | 78.05 | ≥ 70 | extracted core | 855c515 |
+| op-amp phase margin with its integrator load (degrees) | opamp_ac | 77.48 | 83.28 | 88.60 | ≥ 60 | extracted core | 855c515 |
+| slow-range input noise, an estimate from .noise (uV rms) | sinc-weighted, with the zero conversion | 9.20 | 10.26 | 11.55 | ≤ 20 | extracted core | 855c515 |
+| VDDA supply current (uA) | converting, IBIAS not included |  | 134.6 |  | ≤ 300 at tt | extracted core | 855c515 |
+| charge reaching C_INT after a REFP phase (counts) | drive_release | −0.0165 | −0.0165 | −0.0156 | ±0.05 | extracted core | 855c515 |
+| charge reaching C_INT after a REFN phase (counts) | drive_release | −0.0163 | −0.0163 | −0.0155 | ±0.05 | extracted core | 855c515 |
+| charge left on C_INT 16 clocks after a reset (uV) | reset closed on 0.6 V | 0.05 | 0.11 | 0.24 | ≤ 5 | extracted core | 855c515 |
+| offset before zero subtraction (mV) | +0.02 V, five mismatch samples | −4.59 |  | +2.64 | stretch ±2 | extracted core | 855c515 |
+| offset after zero subtraction (mV) | +0.02 V | +0.02 | +0.02 | +0.12 | reported | extracted core | 855c515 |
+| largest drive-path on-resistance (Ω) | 0.5 to 1.3 V | 324 | 406 | 684 | ≤ 2000 | schematic | 855c515 |
+| largest difference between two drive paths (Ω) | 0.5 to 1.3 V | 32 | 100 | 348 | ≤ 900 | schematic | 855c515 |
+| REFP path less REFN path (Ω) | at 1.3 V and 0.5 V | −49 | −42 | −32 | ±200 | schematic | 855c515 |
+| comparator decision (ns) | +50 uV | 1.76 | 2.23 | 3.38 | ≤ 20 | schematic | 855c515 |
+| comparator decision (ns) | −50 uV | 1.74 | 2.21 | 3.35 | ≤ 20 | schematic | 855c515 |
+| comparator decisions of the wrong sign | 50 uV and 10 mV sequence | 0 | 0 | 0 | 0 | schematic | 855c515 |
+| controller testbench failures |  |  | 0 |  | 0 | RTL | 855c515 |
+| controller outputs unknown after reset |  |  | 0 |  | 0 | RTL | 855c515 |
+| controller routing and antenna violations |  |  | 0 |  | 0 | flow | 855c515 |
+| controller worst setup slack (ns) | slow and fast corners, 5 % derate |  | 87.47 |  | ≥ 0 | flow | 855c515 |
+| controller worst hold slack (ns) | slow and fast corners, 5 % derate |  | 0.114 |  | ≥ 0 | flow | 855c515 |
 
 <!-- end of electrical characteristics -->
 
-In bda1986 every row met its limit except two stretch rows. Three of the five mismatch samples missed the offset before zero subtraction, and the slow-range INL missed 12 uV at every corner. The fast-range errors are the code after zero subtraction less the ideal code, (VIN − VCM)/0.4 V·256, with the defaults of RST_N. The worst uncalibrated error at +0.35 V in bda1986, −1.06 counts, is the mismatch sample with the −4.59 mV offset.
+855c515 is the sign-off in the fresh-clone CI run of that commit on 2 cores (`taskset -c 0,1 .ci/run`), which ended SIGNOFF PASS for both configurations. Every row met its limit except two stretch rows. Three of the five mismatch samples missed the offset before zero subtraction, and the slow-range INL missed 12 uV at tt and ss_cold. The calibration row met its limit of 0.25 count exactly in one mismatch sample. The fast-range errors are the code after zero subtraction less the ideal code, (VIN − VCM)/0.4 V·256, with the defaults of RST_N. The worst uncalibrated error at +0.35 V, −1.06 counts, is the mismatch sample with the −4.59 mV offset.
 
-The model's INL and NMRR are taken on the transfer between code transitions, with the comparator's noise left out of the conversions. bda1986 calibrated the model once without noise and searched 8 interferer phases. The model bench of the current tree takes the worst INL over 20 calibrations made with the comparator's noise, as a part calibrates, and finds the worst interferer phase from two phases a quarter period apart, so its model rows are not comparable one for one with those of bda1986. The slow-range INL is mostly a step at zero and a difference between the REFP and REFN slopes of about one unit of the slope error, which the calibration measures to that unit only (see the plot below).
+The model's INL and NMRR are taken on the transfer between code transitions. The INL is the worst over 20 calibrations made with the comparator's noise, as a part calibrates, and the NMRR is taken at the worst interferer phase, found from two phases a quarter period apart. The slow-range INL is mostly a step at zero and a difference between the REFP and REFN slopes of about one unit of the slope error, which the calibration measures to that unit only (see the plot below).
 
-The over-range rows, OVER set and CODE saturated after a fast conversion of −0.5 V at ff_hot, were added after bda1986 and have no figure from it. The VDDD current of the controller is not simulated.
+The over-range rows are judged at ff_hot only, where the smallest RC lets T1 drive the integrator furthest. The VDDD current of the controller is not simulated.
 
 The slow range is never simulated end to end on transistors, because its 41 ms result is the model's work. The kit gives res_xhigh_po a temperature coefficient of −1470 − 0.5·rs ppm/K (rs in Ω/sq), which ngspice drops, so the transistor benches show no temperature drift of RC. The conversion does not depend on RC, but the integrator swing does, so the model applies the coefficient by hand.
 
 <!-- time constants and swings: written by doc/plot_datasheet.py --table from a sign-off run -->
-The model bench of bda1986 gives these time constants and swings at full scale (INT less VCM at the end of T1).
+The model bench of 855c515 gives these time constants and swings at full scale (INT less VCM at the end of T1).
 
 | Corner | Temperature | RC fast | RC slow | Fast swing at ±0.4 V | Slow swing at ±25 mV |
 |---|---|---|---|---|---|
 | tt | 27 C | 104.0 us | 1.66 ms | 301 mV | 307 mV |
 | ss_cold | 0 C | 143.3 us | 2.29 ms | 219 mV | 222 mV |
-| ff_hot | 70 C | 71.2 us | 1.14 ms | 440 mV | 452 mV |
+| ff_hot | 70 C | 71.2 us | 1.14 ms | 440 mV | 451 mV |
 
 <!-- end of time constants and swings -->
 
@@ -264,13 +266,13 @@ The layout of the integrator core below is drawn by `doc/plot_layout.py` from th
 
 The plots are generated files, drawn by `doc/plot_datasheet.py` from the run folder of the converter's sign-off (`build/signoff/taper_slope`), which also holds the model's block results. The script takes the run's commit and date, which every title names with its source, and fails without them. With `--table` it writes the electrical characteristics and the table of time constants and swings from the same folder, between the marks in the datasheet's source, and it fails when a row of the configuration has no line in the table or no value in the run.
 
-The plots below are from bda1986 and were drawn by an earlier version of the script, which joined the inputs with lines, drew no limits and did not name the run. The current script draws each measured input as a point, the limits of the rows that judge a plot as dashed or dotted lines, and the run in every title. Each model plot shows the corner with the largest INL or the lowest NMRR of the three.
+The plots below are drawn from 855c515. Each measured input is a point, the limits of the rows that judge a plot are dashed or dotted lines, and every title names the run. Each model plot shows the corner with the largest INL or the lowest NMRR of the three.
 
 The error plot shows the three inputs of the conversion benches at each corner, offset a little sideways so that equal errors stay apart, with the mismatch samples beside them.
 
 ![fast-range error against input](transfer_error.png)
 
-The loop-gain plot shows the return ratio at the op-amp's non-inverting input with the integrator closed around it, which is the op-amp's gain times the feedback factor of C_INT against R_FAST. Below 1/(2π·R_FAST·C_INT), about 1.5 kHz at tt, that factor falls by 20 dB a decade, so the curve peaks at 64 to 68 dB and never shows the 77 to 78 dB of the gain row. The gain row is the op-amp's own differential gain, V(INT) over the voltage between its inputs at 1 Hz, from the same AC run. Above the corner the feedback is whole and the curve follows the op-amp's gain down to its unity-gain frequency, 2.6 to 2.8 MHz, where the phase margin row reads 180 degrees plus the loop phase. These figures are from opamp_ac at the three corners, run by `signoff sim` on commit 71f3f7a on 2026-12-25, which gave the gain (77.38 to 78.05 dB) and phase margin (77.48 to 88.60 degrees) of bda1986 and a unity-gain frequency of 2.60 to 2.81 MHz.
+The loop-gain plot shows the return ratio at the op-amp's non-inverting input with the integrator closed around it, which is the op-amp's gain times the feedback factor of C_INT against R_FAST. Below 1/(2π·R_FAST·C_INT), about 1.5 kHz at tt, that factor falls by 20 dB a decade, so the curve peaks at 64 to 68 dB and never shows the 77 to 78 dB of the gain row. The gain row is the op-amp's own differential gain, V(INT) over the voltage between its inputs at 1 Hz, from the same AC run. Above the corner the feedback is whole and the curve follows the op-amp's gain down to its unity-gain frequency, 2.6 to 2.8 MHz, where the phase margin row reads 180 degrees plus the loop phase. These figures are from opamp_ac at the three corners in 855c515, a gain of 77.38 to 78.05 dB, a phase margin of 77.48 to 88.60 degrees and a unity-gain frequency of 2.60 to 2.81 MHz.
 
 ![op-amp loop gain and phase](opamp_loop.png)
 

@@ -111,7 +111,7 @@ The second phase shortened the bench in two steps. The controller's forced zero 
 
 The five mismatch samples did not all keep their figures. In the fresh-clone CI runs of commits 9139273 and 0528e75 the calibration read slope errors of -7, 10, 24, -8 and -11, lag_twice of -1, -2, -1, -2 and -1, and a symmetry of 0, +0.125, 0, -0.125 and +0.25 count, where bda1986 read a symmetry of 0 to +0.125. To separate the forced T1 from the other changes, the same tree was run with T1_FORCED_CLOCKS set back to 256 (`signoff sim signoff/taper_slope.toml calibration --corner tt --samples 5` on a copy, outside CI, beside the 2-core CI run). It read the same slope errors, lag_twice of -1, -2, -1, -1 and -2 and a symmetry of 0, +0.125, 0, 0 and +0.0625, in 3122 to 3147 clocks. The forced T1 therefore moves the stored lag by one unit in samples 4 and 5, and nothing else. The likely cause is the rounding of the two forced results, each read to a sixteenth. With a 16-clock T1 both start from almost the same level, so their rounding errors can add, where a 256-clock T1 starts them apart by the offset's ramp. Sample 5 now sits at the symmetry row's limit of 0.25. The shorter T1 was kept, because every row is met with it and it is the plan's lever for the bench's length, and the lost margin stands in the pending list (calibration_lag_rounding).
 
-With KLU and the shorter calibration, the converter's sign-off is estimated at about 247 minutes of simulation summed, against the budget of 180. The summed budget and the 2-core wall time of 110 minutes are therefore expected to be missed, and both stay in the pending list with the measured figures of the final commit's CI runs. Those runs, on 8 and on 2 cores, give the simulation summed, the longest run and the wall time of `.ci/run` in the README (Run times). In the fresh-clone CI run of commit bda1986 they were 260 minutes summed, 22.0 minutes for the longest run (a calibration run) and 43.1 minutes of wall time on 8 cores, and `.ci/run` was not run on 2 cores.
+With KLU and the shorter calibration, the fresh-clone CI run of commit 0528e75 on 8 cores summed 208 minutes of simulation, with calibration runs of 15.4 to 15.9 minutes and 31.0 minutes of wall time, and that of commit 855c515 on 2 cores (`taskset -c 0,1 .ci/run`) summed 207 minutes, with calibration runs of 14.8 to 15.5 minutes and 107.0 minutes of wall time. bda1986 had summed 260 minutes, with calibration runs of up to 22.0 minutes and 43.1 minutes of wall time on 8 cores. The 2-core aim of 110 minutes is met. The summed budget of 180 minutes, the 15 minutes for one run and the 30 minutes on 8 cores are not, and they stay in the pending list with these figures. The earlier estimate of 247 minutes came from runs on a loaded machine.
 
 ## Fast magnitude half a sixteenth low
 
