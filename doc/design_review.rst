@@ -146,7 +146,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The converter's sign-off ran about 260 minutes of simulation and each calibration run 21 to 28 minutes, against signoff's 30-minute time-out for one run, and CI may have to run on 2 cores within 120 minutes. A profile of 150 clocks of conv_p350 gave 165 time points a clock, 4.0 Newton iterations a point and a quarter of the steps rejected, with 73 % of the time in device loading and 3 % in the matrix solve.
      - serious
      - The simulation budget of the plan's second phase: 180 minutes summed, 15 minutes a run, and 30 minutes of wall time on 8 cores and 110 on 2, with every code unchanged and no row, sample or corner dropped.
-     - The fresh-clone CI runs on 8 cores and on 2 cores (taskset), whose summed simulation, longest run and wall times the README's Run times table records at each landing. KLU and a calibration with a forced T1 of 16 clocks were taken. The fresh-clone CI run of commit 855c515 on 2 cores took 107.0 minutes and summed 207 minutes, with calibration runs of up to 15.5 minutes, and that of commit 0528e75 on 8 cores took 31.0 minutes, so the summed budget, the 15-minute run and the 8-core aim stay in the pending list (design notes, Conversion bench CPU time and Calibration bench length).
+     - The fresh-clone CI runs on 8 cores and on 2 cores (taskset), whose summed simulation, longest run and wall times the README's Run times table records at each landing. KLU and a calibration with a forced T1 of 16 clocks were taken. The fresh-clone CI run of commit 855c515 on 2 cores took 107.0 minutes and summed 207 minutes, with calibration runs of up to 15.5 minutes, and that of commit 26ca08d on 8 cores took 29.9 minutes, so both wall-time aims are met and the summed budget and the 15-minute run stay in the pending list (design notes, Conversion bench CPU time and Calibration bench length).
    * - 28
      - conv_m500 never ran in CI ("not run, as no row uses them"), while this table cited it as the over-range check of finding 4.
      - minor

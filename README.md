@@ -38,7 +38,7 @@ The datasheet gives the operating conditions, the loads of the analog pins, the 
 
 ## Results
 
-Every figure in this section comes from the fresh-clone CI run of commit 855c515 on 2 cores (`taskset -c 0,1 .ci/run` in a fresh clone with an empty HOME, on 2026-12-25), called 855c515 below. It ended SIGNOFF PASS for both `signoff/integrator.toml` and `signoff/taper_slope.toml`. signoff does not judge the project's own entries in the pending list (`signoff/pending`), so a run ends SIGNOFF PASS while they stand, and no release is cut until they are cleared. The 8-core run of commit 0528e75 before it, whose model bench drove its swing ramps through VIN and so could not run with the planted input-path fault (design notes, Swing ramp through the input path), read the same value for every conversion and calibration row.
+Every figure in this section comes from the fresh-clone CI run of commit 855c515 on 2 cores (`taskset -c 0,1 .ci/run` in a fresh clone with an empty HOME, on 2026-12-25), called 855c515 below. It ended SIGNOFF PASS for both `signoff/integrator.toml` and `signoff/taper_slope.toml`. signoff does not judge the project's own entries in the pending list (`signoff/pending`), so a run ends SIGNOFF PASS while they stand, and no release is cut until they are cleared. The 8-core run of commit 26ca08d after it, which changes only documents, the pending list and the plot scripts, ended SIGNOFF PASS for both configurations with the same value for every row and sample.
 
 In every bench that holds the integrator core (the conversion, calibration, drive_release, opamp_ac, noise, reset_settling and supply benches, and the block runs of the model and agreement benches), the core is the netlist that the same run extracted from the drawn layout. The bias, comparator and switch matrix are their schematics with the kit's devices. The `netlist` column of the run's `values.csv` reads "schematic" for every row, because three of the four cells have no layout, while the run's `cells.spice` holds the extracted integrator. Margin is the distance from the worst figure to the nearer limit.
 
@@ -123,22 +123,22 @@ $PYTHON_EXE doc/plot_layout.py build/gds/integrator.gds doc/integrator_layout.pn
 
 ## Run times
 
-The plan's second phase sets the budgets of the right-hand column (taper-slope architecture, Second phase: Simulation cost). Each conversion bench runs one zero and one signal conversion on one core, and a calibration run holds a calibration and two results. Every ngspice run takes one thread, so a run's wall time is its CPU time on a core of its own. The times below are in minutes, from the folders of the fresh-clone CI runs of commit 0528e75 on 8 cores and of commit 855c515 on 2 cores (`taskset -c 0,1 .ci/run`, which ended SIGNOFF PASS for both configurations), and from bda1986 for comparison. The two commits differ only in the model's swing ramps (design notes, Swing ramp through the input path). A row of single runs gives the range over its runs.
+The plan's second phase sets the budgets of the right-hand column (taper-slope architecture, Second phase: Simulation cost). Each conversion bench runs one zero and one signal conversion on one core, and a calibration run holds a calibration and two results. Every ngspice run takes one thread, so a run's wall time is its CPU time on a core of its own. The times below are in minutes, from the folders of the fresh-clone CI runs of commit 26ca08d on 8 cores and of commit 855c515 on 2 cores (`taskset -c 0,1 .ci/run`), each of which ended SIGNOFF PASS for both configurations, and from bda1986 for comparison. The commits after 855c515 change only documents, the pending list and the plot scripts, and the 8-core run read the same value for every row and sample. A row of single runs gives the range over its runs.
 
-| Bench or stage | 8 cores, 0528e75 | 2 cores, 855c515 | bda1986, 8 cores | Budget |
+| Bench or stage | 8 cores, 26ca08d | 2 cores, 855c515 | bda1986, 8 cores | Budget |
 |---|---|---|---|---|
-| conv_p350 at tt, ss_cold and ff_hot, each run | 5.1, 5.0, 4.5 | 4.6, 4.6, 4.7 | 5.4, 5.4, 5.2 | |
-| conversion runs, each run | 3.2 to 5.2 | 3.3 to 4.9 | 3.7 to 5.5 | |
-| calibration runs, each run | 15.4 to 15.9 | 14.8 to 15.5 | 21.1 to 22.0 | 15 |
-| model bench runs, each run | 0.9 to 1.0 | 0.9 | 2.6 to 2.9 | |
-| agreement runs, each run | 6.0 to 6.2 | 5.5 to 5.7 | 8.4 to 8.6 | |
+| conv_p350 at tt, ss_cold and ff_hot, each run | 4.7, 4.4, 4.6 | 4.6, 4.6, 4.7 | 5.4, 5.4, 5.2 | |
+| conversion runs, each run | 3.2 to 5.1 | 3.3 to 4.9 | 3.7 to 5.5 | |
+| calibration runs, each run | 14.8 to 15.2 | 14.8 to 15.5 | 21.1 to 22.0 | 15 |
+| model bench runs, each run | 0.9 | 0.9 | 2.6 to 2.9 | |
+| agreement runs, each run | 5.7 to 5.9 | 5.5 to 5.7 | 8.4 to 8.6 | |
 | controller testbenches | 0.4 | 0.4 | 0.3 | |
-| controller flow, two threads | 5.7 | 9.4 | 5.6 | |
-| planted faults, summed | 2.0, one fault not run through | 4.9 | 6.1 | |
-| simulation summed over the converter's sign-off | 208 | 207 | 260 | 180 |
-| whole `.ci/run` | 31.0 | 107.0 | 43.1 | 30 on 8 cores, 110 on 2 |
+| controller flow, two threads | 5.3 | 9.4 | 5.6 | |
+| planted faults, summed | 3.1 | 4.9 | 6.1 | |
+| simulation summed over the converter's sign-off | 199 | 207 | 260 | 180 |
+| whole `.ci/run` | 29.9 | 107.0 | 43.1 | 30 on 8 cores, 110 on 2 |
 
-On 8 cores the runs share the memory of a fully loaded machine and take a little longer than on 2. The 2-core run met its wall-time aim, and the 8-core run missed its aim by 1.0 minute. The summed simulation misses its budget by about 27 minutes and the calibration runs, the longest, theirs by up to 0.9 minute. A conversion run is mostly the comparator's clocking (design notes, Conversion bench CPU time), and a calibration run holds about three conversions' clocks, which the product sets. The misses stand in the pending list (conversion_cpu_time, ci_wall_time).
+Both wall-time aims are met, the 8-core one by 0.1 minute. The summed simulation misses its budget by 19 to 27 minutes and the calibration runs, the longest, theirs by up to 0.5 minute. A conversion run is mostly the comparator's clocking (design notes, Conversion bench CPU time), and a calibration run holds about three conversions' clocks, which the product sets. The misses stand in the pending list (conversion_cpu_time).
 
 ## Layout of the repository
 

@@ -103,7 +103,7 @@ Only KLU kept the code. Two more attempts stopped with "time reversal" in the Ic
 
 ## Calibration bench length
 
-The plan counted a calibration bench at about twice a conversion bench. The bench runs the calibration (four conversions, about 1470 clocks at tt) and then two results (about 1700 clocks), with a wait between them, about 3400 clocks in all against about 870 for a conversion bench, so it takes four times as long: 1331 s alone at tt (`signoff sim signoff/taper_slope.toml calibration --corner tt`, outside CI) and 1603 to 1632 s for each of the five mismatch samples in the fresh-clone CI run of commit f9feaff on 2026-12-25, close to signoff's 30-minute time-out for one run. Those five runs also set the end of that CI run, 42.9 minutes against the aim of 30 (pending list, ci_wall_time), because they started about 13 minutes in. One attempt: the calibration bench was listed first among the benches of the sign-off configuration, and a fresh-clone CI run of that commit (79dc398) still started the conversion runs first and the calibration runs only after them; it was stopped after about 5 minutes, and the order was put back. signoff appears to start runs in the order of the rows, and the calibration row is one of the project's, which follow the locked rows of the included limits file.
+The plan counted a calibration bench at about twice a conversion bench. The bench runs the calibration (four conversions, about 1470 clocks at tt) and then two results (about 1700 clocks), with a wait between them, about 3400 clocks in all against about 870 for a conversion bench, so it takes four times as long: 1331 s alone at tt (`signoff sim signoff/taper_slope.toml calibration --corner tt`, outside CI) and 1603 to 1632 s for each of the five mismatch samples in the fresh-clone CI run of commit f9feaff on 2026-12-25, close to signoff's 30-minute time-out for one run. Those five runs also set the end of that CI run, 42.9 minutes against the aim of 30 (then in the pending list as ci_wall_time), because they started about 13 minutes in. One attempt: the calibration bench was listed first among the benches of the sign-off configuration, and a fresh-clone CI run of that commit (79dc398) still started the conversion runs first and the calibration runs only after them; it was stopped after about 5 minutes, and the order was put back. signoff appears to start runs in the order of the rows, and the calibration row is one of the project's, which follow the locked rows of the included limits file.
 
 In the fresh-clone CI run of commit 4491f74, which added the model, agreement, controller and flow benches, the calibration runs took 1163 to 1201 s, started 15.6 to 16.6 minutes in, and the whole run took 42.1 minutes. Attempt 2: the calibration row was moved ahead of every other project row. In the run of commit bda1986 the calibration runs started 9 to 15 minutes in, but the run took 43.1 minutes, because the machine was never idle. Its runs add up to 260 minutes of simulation (each calibration run 21 to 22 minutes, each agreement run 8.5, each conversion run 4 to 5.5), which is 32.5 minutes of all 8 cores before the planted faults (6.1 minutes more) and the layout's sign-off. The aim of 30 minutes therefore needs shorter benches or more cores, not another order, and the row stays in the pending list.
 
@@ -111,7 +111,7 @@ The second phase shortened the bench in two steps. The controller's forced zero 
 
 The five mismatch samples did not all keep their figures. In the fresh-clone CI runs of commits 9139273 and 0528e75 the calibration read slope errors of -7, 10, 24, -8 and -11, lag_twice of -1, -2, -1, -2 and -1, and a symmetry of 0, +0.125, 0, -0.125 and +0.25 count, where bda1986 read a symmetry of 0 to +0.125. To separate the forced T1 from the other changes, the same tree was run with T1_FORCED_CLOCKS set back to 256 (`signoff sim signoff/taper_slope.toml calibration --corner tt --samples 5` on a copy, outside CI, beside the 2-core CI run). It read the same slope errors, lag_twice of -1, -2, -1, -1 and -2 and a symmetry of 0, +0.125, 0, 0 and +0.0625, in 3122 to 3147 clocks. The forced T1 therefore moves the stored lag by one unit in samples 4 and 5, and nothing else. The likely cause is the rounding of the two forced results, each read to a sixteenth. With a 16-clock T1 both start from almost the same level, so their rounding errors can add, where a 256-clock T1 starts them apart by the offset's ramp. Sample 5 now sits at the symmetry row's limit of 0.25. The shorter T1 was kept, because every row is met with it and it is the plan's lever for the bench's length, and the lost margin stands in the pending list (calibration_lag_rounding).
 
-With KLU and the shorter calibration, the fresh-clone CI run of commit 0528e75 on 8 cores summed 208 minutes of simulation, with calibration runs of 15.4 to 15.9 minutes and 31.0 minutes of wall time, and that of commit 855c515 on 2 cores (`taskset -c 0,1 .ci/run`) summed 207 minutes, with calibration runs of 14.8 to 15.5 minutes and 107.0 minutes of wall time. bda1986 had summed 260 minutes, with calibration runs of up to 22.0 minutes and 43.1 minutes of wall time on 8 cores. The 2-core aim of 110 minutes is met. The summed budget of 180 minutes, the 15 minutes for one run and the 30 minutes on 8 cores are not, and they stay in the pending list with these figures. The earlier estimate of 247 minutes came from runs on a loaded machine.
+With KLU and the shorter calibration, the fresh-clone CI run of commit 855c515 on 2 cores (`taskset -c 0,1 .ci/run`) summed 207 minutes of simulation, with calibration runs of 14.8 to 15.5 minutes and 107.0 minutes of wall time, and that of commit 26ca08d on 8 cores summed 199 minutes, with calibration runs of 14.8 to 15.2 minutes and 29.9 minutes of wall time. bda1986 had summed 260 minutes, with calibration runs of up to 22.0 minutes and 43.1 minutes of wall time on 8 cores. Both wall-time aims are met. The summed budget of 180 minutes and the 15 minutes for one run are not, and they stay in the pending list with these figures. The earlier estimate of 247 minutes came from runs on a loaded machine.
 
 ## Fast magnitude half a sixteenth low
 
