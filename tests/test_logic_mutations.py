@@ -56,8 +56,8 @@ def outcomes(tmp_path_factory):
         except (AssertionError, subprocess.TimeoutExpired) as error:
             return error
 
-    # every copy at once, so the module takes about as long as one testbench
-    workers = min(len(runs), max(1, os.cpu_count() or 1))
+    # the copies run side by side on the cores that this process may use, as signoff counts them
+    workers = min(len(runs), len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip(runs, pool.map(attempt, runs)))
     return results

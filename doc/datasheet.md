@@ -98,7 +98,7 @@ Every figure of the table comes from one run, the sign-off of commit 855c515 on 
 | comparator decisions of the wrong sign | 50 uV and 10 mV sequence | 0 | 0 | 0 | 0 | schematic | 855c515 |
 | controller testbench failures |  |  | 0 |  | 0 | RTL | 855c515 |
 | controller outputs unknown after reset |  |  | 0 |  | 0 | RTL | 855c515 |
-| controller routing and antenna violations |  |  | 0 |  | 0 | flow | 855c515 |
+| controller routing, antenna, slew, capacitance and fanout violations |  |  | 0 |  | 0 | flow | 855c515 |
 | controller worst setup slack (ns) | slow and fast corners, 5 % derate |  | 87.47 |  | ≥ 0 | flow | 855c515 |
 | controller worst hold slack (ns) | slow and fast corners, 5 % derate |  | 0.114 |  | ≥ 0 | flow | 855c515 |
 
