@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The model's block decks placed fewer blocks, or placed them in another order, than the conversion benches, so a shared seed drew the mismatch onto different devices. At seed 1 core_loop read an op-amp offset of -0.166 mV, and the same deck with the switch matrix ahead of the core -0.486 mV. Over the five samples the model's calibration read -3, 2, -9, 12 and 16 against the transistor calibration bench's -7, 10, 25, -8 and -11, and the worst slow INL would be 17.2 uV, not 13.0.
      - serious
      - Every block deck draws each device as the top does, and the model bench fails when two block runs disagree on the op-amp offset by more than 50 uV.
-     - The model bench's offset consistency check, and the mismatch samples of slow_inl_mismatch and slow_full_scale_not_over_mismatch run again.
+     - The model bench's offset consistency check, tests/test_blocks.py on the decks' draw order, and the mismatch samples of slow_inl_mismatch and slow_full_scale_not_over_mismatch in the fresh-clone CI run of commit 855c515, whose block runs agree on the op-amp offset within 2 uV in every sample and read slope errors within one unit of the transistor calibration's.
    * - 26
      - The model's tests built an ideal converter. Seven changes (the sign of each edge charge, the comparator offset, the preamp lag and the leakage, finite gain removed, and the T2 read moved to falling edges) each passed all 109 tests while moving the slow INL at tt between 7.5 and 13.6 uV.
      - serious
